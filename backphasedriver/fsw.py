@@ -1,0 +1,139 @@
+"""Edge-time figures of a backphasedriver run.
+
+    python -m backphasedriver.fsw run/typ.raw [--periods 10] [--after-us T]
+
+Reads an ngspice raw file (binary or ASCII, through spicelib) holding time, v(outp), v(outn) and,
+where the bench saved them, v(vdd), i(vvdd) (the VDD source), i(vvcm) and v(vcm), v(la) and v(lb)
+(the two ends of the 32 ohm load) and the leg nodes v(gpp) v(gnp) v(gpn) v(gnn) (gates of the P and
+N legs). Every figure comes from VDD/2 crossings of OUTP and OUTN and from averages over whole
+periods of the final N periods; none comes from an FFT. Prints one `name = number` a line:
+
+  fsw_khz     1 / mean period of OUTP's rising edges over the final N periods
+  duty_pct    share of those periods that OUTP is above VDD/2
+  gap_pct     |T_P - T_N| / T, in %
+  phase_pct   mean |t_P - t_N| / T over paired rising edges, in %
+  locked      1 when both polarities switch, gap < 0.5 % and phase < 5 %; else 0
+  offset_mv   |mean V(OUTP) - V(OUTN)| over the window (load ends la, lb where saved)
+  idle_ma     mean current from VDD plus net power from VCM over VDD, in mA (supply power / VDD)
+  pin_mw, pout_mw, efficiency_pct   supply power, power in the 32 ohm, and their ratio
+  vmax_v, tover_ns   largest |Vds|, |Vgs|, |Vgd| of the leg devices, and time spent above 3.63 V
+
+When a polarity does not switch for N+1 edges, locked = 0 is printed and the edge figures are
+printed as nan, which fails any row that reads them.
+"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+RLOAD = 32.0
+VRATED = 3.63   # the kit's 3.3 V hv rating plus 10 % (architecture: device voltages, R10)
+
+
+def read(path):
+    """{lower-case vector name: numpy array} of the first plot of a raw file."""
+    from spicelib import RawRead
+    raw = RawRead(str(path), dialect="ngspice", verbose=False)
+    return {name.lower(): np.real(np.asarray(raw.get_trace(name).get_wave(0), dtype=complex)).astype(float)
+            for name in raw.get_trace_names()}
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, linearly interpolated, in the direction asked."""
+    above = v > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def window_mean(t, y, t0, t1):
+    """Time average of y from t0 to t1 (trapezoids on the simulator's own time points)."""
+    keep = (t >= t0) & (t <= t1)
+    tt, yy = np.concatenate(([t0], t[keep], [t1])), np.concatenate(([np.interp(t0, t, y)], y[keep], [np.interp(t1, t, y)]))
+    return float(np.trapezoid(yy, tt) / (t1 - t0))
+
+
+def figures(vectors, periods=10, after=0.0, vdd=None):
+    """The figures as a dict; edge figures are nan where there are too few edges."""
+    t = vectors["time"]
+    if vdd is None:
+        vdd = float(vectors["v(vdd)"][-1]) if "v(vdd)" in vectors else None
+    if vdd is None:
+        raise ValueError("the raw file has no v(vdd), and no --vdd was given")
+    out = {}
+    vp, vn = vectors["v(outp)"], vectors["v(outn)"]
+    keep = t >= after
+    rp = crossings(t[keep], vp[keep], vdd / 2)
+    rn = crossings(t[keep], vn[keep], vdd / 2)
+    fp = crossings(t[keep], vp[keep], vdd / 2, rising=False)
+    switching = len(rp) > periods and len(rn) > periods
+    nan = float("nan")
+    if not switching:
+        out.update(fsw_khz=nan, duty_pct=nan, gap_pct=nan, phase_pct=nan, locked=0.0, offset_mv=nan)
+        t0, t1 = float(t[keep][0]), float(t[-1])
+    else:
+        rp, rn = rp[-(periods + 1):], rn[-(periods + 1):]
+        t0, t1 = float(rp[0]), float(rp[-1])
+        tp = (rp[-1] - rp[0]) / periods
+        tn = (rn[-1] - rn[0]) / periods
+        falls = fp[(fp > t0) & (fp <= t1)]
+        highs = [f - r for r, f in zip(rp[:-1], [falls[(falls > r)][0] if np.any(falls > r) else nan for r in rp[:-1]])]
+        pairs = np.array([np.min(np.abs(rn - edge)) for edge in rp])
+        phase = float(np.mean(np.minimum(pairs, tp - pairs)) / tp * 100)
+        gap = abs(tp - tn) / tp * 100
+        out["fsw_khz"] = 1e-3 / tp
+        out["duty_pct"] = float(np.nanmean(highs) / tp * 100)
+        out["gap_pct"] = gap
+        out["phase_pct"] = phase
+        out["locked"] = 1.0 if gap < 0.5 and phase < 5.0 else 0.0
+        a, b = (vectors["v(la)"], vectors["v(lb)"]) if "v(la)" in vectors else (vp, vn)
+        out["offset_mv"] = abs(window_mean(t, a - b, t0, t1)) * 1e3
+    if "i(vvdd)" in vectors:
+        # ngspice gives a source's current flowing into its + terminal: the supply delivers -i.
+        pin = window_mean(t, -vectors["i(vvdd)"] * vectors.get("v(vdd)", vdd), t0, t1)
+        if "i(vvcm)" in vectors and "v(vcm)" in vectors:
+            pin += max(0.0, window_mean(t, -vectors["i(vvcm)"] * vectors["v(vcm)"], t0, t1))
+        out["pin_mw"] = pin * 1e3
+        out["idle_ma"] = pin / vdd * 1e3
+        if "v(la)" in vectors:
+            pout = window_mean(t, (vectors["v(la)"] - vectors["v(lb)"]) ** 2 / RLOAD, t0, t1)
+            out["pout_mw"] = pout * 1e3
+            out["efficiency_pct"] = pout / pin * 100 if pin > 0 else nan
+    legs = [(f"v(gp{side})", f"v(gn{side})", f"v(out{side})") for side in "pn"]
+    if all(name in vectors for leg in legs for name in leg):
+        vs = vectors.get("v(vdd)", np.full_like(t, vdd))
+        late = t >= after
+        stress = []
+        for gp, gn, o in legs:
+            g_p, g_n, v_o = vectors[gp], vectors[gn], vectors[o]
+            stress += [np.abs(vs - v_o), np.abs(vs - g_p), np.abs(g_p - v_o),   # PMOS: Vds, Vgs, Vgd
+                       np.abs(v_o), np.abs(g_n), np.abs(g_n - v_o)]            # NMOS: Vds, Vgs, Vgd
+        worst = np.max(np.vstack(stress), axis=0)
+        out["vmax_v"] = float(np.max(worst[late]))
+        over = (worst > VRATED) & late
+        dt = np.diff(t, append=t[-1])
+        out["tover_ns"] = float(np.sum(dt[over]) * 1e9)
+    return out
+
+
+def show(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if not math.isnan(value) else f"{name} = nan")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("raw")
+    parser.add_argument("--periods", type=int, default=10)
+    parser.add_argument("--after-us", type=float, default=0.0, help="ignore edges before this time")
+    parser.add_argument("--vdd", type=float)
+    args = parser.parse_args(argv)
+    values = figures(read(args.raw), args.periods, args.after_us * 1e-6, args.vdd)
+    show(values)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,94 @@
+"""Unit tests of backphasedriver.fsw on synthetic waveforms with known answers."""
+
+import math
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from backphasedriver import fsw
+
+VDD = 3.3
+
+
+def square(t, f, duty, delay=0.0):
+    """A rail-to-rail square wave with 1 ns linear edges."""
+    phase = ((t - delay) * f) % 1.0
+    return np.where(phase < duty, VDD, 0.0)
+
+
+def vectors(fp, fn, delay_n=0.0, duty=0.5, offset=0.0, n=400000, stop=100e-6):
+    t = np.linspace(0, stop, n)
+    vp, vn = square(t, fp, duty), square(t, fn, duty, delay_n)
+    return {"time": t, "v(outp)": vp + offset, "v(outn)": vn, "v(vdd)": np.full_like(t, VDD)}
+
+
+def test_frequency_duty_and_lock():
+    out = fsw.figures(vectors(300e3, 300e3, delay_n=33e-9), vdd=VDD)
+    assert out["fsw_khz"] == pytest.approx(300.0, rel=1e-3)
+    assert out["duty_pct"] == pytest.approx(50.0, abs=0.2)
+    assert out["gap_pct"] < 0.05
+    assert out["phase_pct"] == pytest.approx(33e-9 * 300e3 * 100, abs=0.1)
+    assert out["locked"] == 1.0
+
+
+def test_gap_between_polarities():
+    out = fsw.figures(vectors(300e3, 303e3), vdd=VDD)
+    assert out["gap_pct"] == pytest.approx(1.0, rel=0.05)
+    assert out["locked"] == 0.0
+
+
+def test_anti_phase_is_not_locked():
+    out = fsw.figures(vectors(300e3, 300e3, delay_n=0.5 / 300e3), vdd=VDD)
+    assert out["phase_pct"] == pytest.approx(50.0, abs=0.2)
+    assert out["locked"] == 0.0
+
+
+def test_offset_over_whole_periods():
+    out = fsw.figures(vectors(300e3, 300e3, duty=0.5, offset=0.012), vdd=VDD)
+    assert out["offset_mv"] == pytest.approx(12.0, abs=0.3)
+
+
+def test_power_efficiency_and_current():
+    v = vectors(300e3, 300e3)
+    t = v["time"]
+    v["i(vvdd)"] = np.full_like(t, -1e-3)          # 1 mA out of the supply's + terminal
+    v["v(la)"], v["v(lb)"] = np.full_like(t, 0.16), np.zeros_like(t)   # 0.8 mW in 32 ohm
+    out = fsw.figures(v, vdd=VDD)
+    assert out["idle_ma"] == pytest.approx(1.0, rel=1e-6)
+    assert out["pin_mw"] == pytest.approx(3.3, rel=1e-6)
+    assert out["pout_mw"] == pytest.approx(0.8, rel=1e-6)
+    assert out["efficiency_pct"] == pytest.approx(0.8 / 3.3 * 100, rel=1e-6)
+
+
+def test_device_voltage_stress():
+    v = vectors(300e3, 300e3)
+    t = v["time"]
+    for side in "pn":
+        v[f"v(gp{side})"] = np.where(v[f"v(out{side})"] > 1, 0.0, VDD)
+        v[f"v(gn{side})"] = np.where(v[f"v(out{side})"] > 1, 0.0, VDD)
+    v["v(outp)"] = np.where((t > 50e-6) & (t < 50.01e-6), 4.0, v["v(outp)"])   # 10 ns body-diode spike
+    out = fsw.figures(v, vdd=VDD)
+    assert out["vmax_v"] == pytest.approx(4.0, abs=1e-6)
+    assert out["tover_ns"] == pytest.approx(10.0, abs=0.5)
+
+
+def test_no_oscillation_fails_loudly():
+    t = np.linspace(0, 100e-6, 1000)
+    v = {"time": t, "v(outp)": np.zeros_like(t), "v(outn)": np.zeros_like(t), "v(vdd)": np.full_like(t, VDD)}
+    out = fsw.figures(v, vdd=VDD)
+    assert out["locked"] == 0.0
+    assert math.isnan(out["fsw_khz"]) and math.isnan(out["gap_pct"])
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_reads_ngspice_binary_raw(tmp_path):
+    deck = tmp_path / "sq.sp"
+    deck.write_text("* square\nVvdd vdd 0 3.3\nVp outp 0 pulse(0 3.3 0 1n 1n 1.6657u 3.3333u)\n"
+                    "Vn outn 0 pulse(0 3.3 0 1n 1n 1.6657u 3.3333u)\nR1 outp outn 1k\n"
+                    ".control\ntran 2n 50u\nwrite sq.raw v(outp) v(outn) v(vdd)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", "sq.sp"], cwd=tmp_path, check=True, capture_output=True)
+    out = fsw.figures(fsw.read(tmp_path / "sq.raw"))
+    assert out["fsw_khz"] == pytest.approx(300.0, rel=1e-3)
+    assert out["phase_pct"] < 0.1
