@@ -3,8 +3,8 @@
     python -m backphasedriver.fsw run/typ.raw [--periods 10] [--after-us T]
 
 Reads an ngspice raw file (binary or ASCII, through spicelib) holding time, v(outp), v(outn) and,
-where the bench saved them, v(vdd), i(vvdd) (the VDD source), i(vvcm) and v(vcm), v(la) and v(lb)
-(the two ends of the 32 ohm load) and the leg nodes v(gpp) v(gnp) v(gpn) v(gnn) (gates of the P and
+where the bench saved them, v(vdd), i(vvdd) (the VDD source), i(vvcm) and v(vcm), v(la), v(lm) and v(lb)
+(the load's ends and the node between its 32 ohm and 100 uH) and the leg nodes v(gpp) v(gnp) v(gpn) v(gnn) (gates of the P and
 N legs). Every figure comes from VDD/2 crossings of OUTP and OUTN and from averages over whole
 periods of the final N periods; none comes from an FFT. Prints one `name = number` a line:
 
@@ -40,6 +40,12 @@ def read(path):
             for name in raw.get_trace_names()}
 
 
+def bare(vectors):
+    """The same vectors under names without v(): v(outp) and outp are one vector."""
+    return {(name[2:-1] if name.startswith("v(") and name.endswith(")") else name).lower(): value
+            for name, value in vectors.items()}
+
+
 def crossings(t, v, level, rising=True):
     """Times at which v crosses level, linearly interpolated, in the direction asked."""
     above = v > level
@@ -57,13 +63,14 @@ def window_mean(t, y, t0, t1):
 
 def figures(vectors, periods=10, after=0.0, vdd=None):
     """The figures as a dict; edge figures are nan where there are too few edges."""
+    vectors = bare(vectors)
     t = vectors["time"]
     if vdd is None:
-        vdd = float(vectors["v(vdd)"][-1]) if "v(vdd)" in vectors else None
+        vdd = float(vectors["vdd"][-1]) if "vdd" in vectors else None
     if vdd is None:
         raise ValueError("the raw file has no v(vdd), and no --vdd was given")
     out = {}
-    vp, vn = vectors["v(outp)"], vectors["v(outn)"]
+    vp, vn = vectors["outp"], vectors["outn"]
     keep = t >= after
     rp = crossings(t[keep], vp[keep], vdd / 2)
     rn = crossings(t[keep], vn[keep], vdd / 2)
@@ -88,22 +95,24 @@ def figures(vectors, periods=10, after=0.0, vdd=None):
         out["gap_pct"] = gap
         out["phase_pct"] = phase
         out["locked"] = 1.0 if gap < 0.5 and phase < 5.0 else 0.0
-        a, b = (vectors["v(la)"], vectors["v(lb)"]) if "v(la)" in vectors else (vp, vn)
+        a, b = (vectors["la"], vectors["lb"]) if "la" in vectors else (vp, vn)
         out["offset_mv"] = abs(window_mean(t, a - b, t0, t1)) * 1e3
     if "i(vvdd)" in vectors:
         # ngspice gives a source's current flowing into its + terminal: the supply delivers -i.
-        pin = window_mean(t, -vectors["i(vvdd)"] * vectors.get("v(vdd)", vdd), t0, t1)
-        if "i(vvcm)" in vectors and "v(vcm)" in vectors:
-            pin += max(0.0, window_mean(t, -vectors["i(vvcm)"] * vectors["v(vcm)"], t0, t1))
+        pin = window_mean(t, -vectors["i(vvdd)"] * vectors.get("vdd", vdd), t0, t1)
+        if "i(vvcm)" in vectors and "vcm" in vectors:
+            pin += max(0.0, window_mean(t, -vectors["i(vvcm)"] * vectors["vcm"], t0, t1))
         out["pin_mw"] = pin * 1e3
         out["idle_ma"] = pin / vdd * 1e3
-        if "v(la)" in vectors:
-            pout = window_mean(t, (vectors["v(la)"] - vectors["v(lb)"]) ** 2 / RLOAD, t0, t1)
+        if "la" in vectors:
+            # Power in the 32 ohm alone: across la-lm where the bench saved the node between R and L.
+            across = vectors["la"] - vectors.get("lm", vectors["lb"])
+            pout = window_mean(t, across ** 2 / RLOAD, t0, t1)
             out["pout_mw"] = pout * 1e3
             out["efficiency_pct"] = pout / pin * 100 if pin > 0 else nan
-    legs = [(f"v(gp{side})", f"v(gn{side})", f"v(out{side})") for side in "pn"]
+    legs = [(f"gp{side}", f"gn{side}", f"out{side}") for side in "pn"]
     if all(name in vectors for leg in legs for name in leg):
-        vs = vectors.get("v(vdd)", np.full_like(t, vdd))
+        vs = vectors.get("vdd", np.full_like(t, vdd))
         late = t >= after
         stress = []
         for gp, gn, o in legs:

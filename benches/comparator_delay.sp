@@ -1,0 +1,69 @@
+comparator_delay: comparator delay on the idle VINT ramp, supply current, input capacitance
+* Budget: delay <= 28 ns at tt (VINT = VCM crossing to CMP = VDD/2, both edges), 80 uA at tt,
+* input capacitance < 100 fF. VINT is a triangle of +/-0.4 V about VCM at {slope} V/us after the
+* supply ramp (slope = 0.25, 0.5 or 1 with --param slope=...). CMP drives the gate driver itself
+* (its outputs into the leg gate capacitance, on its own supply VDDG) plus 20 fF for the level shifter.
+* IB: 5 uA sunk out of IB, following the ramp. Delays are means over two rising and two falling
+* edges; a measure that fails leaves its delay at 1e9 ns. idd_ua: VDD of the comparator alone
+* (IB's 5 uA included), over two whole periods. cin_ff: VINT source current over the rising ramp.
+.include ../cells/comparator.spice
+.include ../cells/gate_driver.spice
+.param vdd=3.3 slope=0.5
+.param thalf={0.8/slope*1u}
+.param t0=12u
+.csparam thalf={thalf}
+.csparam t0={t0}
+.csparam tstop={t0+4*thalf+0.1u}
+.csparam vdd={vdd}
+.csparam slope={slope}
+.option method=gear reltol=1e-4
+VDD vdd 0 pwl(0 0 10u {vdd})
+VDDG vddg 0 pwl(0 0 10u {vdd})
+VSS vss 0 0
+ECM vcm 0 vdd 0 0.5
+IIB ib 0 pwl(0 0 10u 5u)
+VTRI vint vcm pulse(-0.4 0.4 {t0} {thalf} {thalf} 0 {2*thalf})
+XC vint vcm cmp ib vdd vss comparator
+XD cmp gp gn vddg vss gate_driver
+CLS cmp 0 20f
+CGP gp 0 16p
+CGN gn 0 5.5p
+.control
+save v(vint) v(vcm) v(cmp) i(vdd) i(vtri)
+tran 0.2n $&tstop 0 1n
+let half = vdd/2
+let vdiff = v(vint) - v(vcm)
+let sumr = 0
+let sumf = 0
+let k = 0
+while k < 2
+  let w = t0 + thalf/4 + 2*k*thalf
+  let tx = 0
+  let tc = 1
+  meas tran tx when vdiff=0 rise=1 td=$&w
+  meas tran tc when v(cmp)=$&half rise=1 td=$&w
+  let sumr = sumr + (tc - tx)
+  let w = t0 + 5*thalf/4 + 2*k*thalf
+  let tx = 0
+  let tc = 1
+  meas tran tx when vdiff=0 fall=1 td=$&w
+  meas tran tc when v(cmp)=$&half fall=1 td=$&w
+  let sumf = sumf + (tc - tx)
+  let k = k + 1
+end
+let tcmp_rise_ns = sumr/2*1e9
+let tcmp_fall_ns = sumf/2*1e9
+let tcmp_ns = (tcmp_rise_ns + tcmp_fall_ns)/2
+let ta = t0 + thalf/2
+let tb = t0 + 4*thalf + thalf/2 - 0.1u
+let ia = 0
+meas tran ia avg i(vdd) from=$&ta to=$&tb
+let idd_ua = -ia*1e6
+let ta = t0 + 2*thalf + 0.1*thalf
+let tb = t0 + 2*thalf + 0.4*thalf
+let ic = 0
+meas tran ic avg i(vtri) from=$&ta to=$&tb
+let cin_ff = abs(ic)/(slope*1e6)*1e15
+print tcmp_rise_ns tcmp_fall_ns tcmp_ns idd_ua cin_ff
+.endc
+.end

@@ -1,0 +1,20 @@
+# backphasedriver: review table
+
+Each finding of the design review of the plan ("backphasedriver: design review of the plan",
+findings R1 to R11), the test or run that answers it in this project, and its state. States:
+open (nothing answers it yet), partial (some evidence, not all that the finding asks for),
+answered (the evidence asked for exists and is recorded here).
+
+| # | Finding | Test or run that answers it | State |
+|---|---|---|---|
+| R1 | Coupling far too weak | mc rows (mc_lock, mc_gap) over 30 samples at slow_cold; a run from an anti-phase start; a lock-range sweep in the model (issue 3) | open |
+| R2 | HOLD short opens the differential loop | fb_pole: HOLD adds Rh = 15 k in parallel with Rk, never a short; cal over mismatch samples at slow_cold with the differential DC under HOLD | open |
+| R3 | Floating bank plates dump charge | cal_ctrl resets to code 15, changes code only at a rising SENSE edge and skips two periods (tb/cal_ctrl_tb.sv checks all three); cal bench waveform of F and the count at each step | open |
+| R4 | Gain is 2.2, not 2, with Rk | Rin = 200 k against a differential transresistance of 400 k (cells/fb_pole.spice); a measured differential gain | open |
+| R5 | Plan's two fsw relations disagree by 9 % | C0 sized from T^2 ~ 48 tau td (sizing note in cells/fb_pole.spice); model_fsw row (issue 3) | open |
+| R6 | td budget counted the integrator twice | block benches: comparator_delay, core_delay, integrator_ac (excess_ns) at each corner | open |
+| R7 | td corner spread can exceed the bank | untrimmed fsw and td at every corner (README table); fsw_idle row | open |
+| R8 | Offset budget short of 3 sigma | offset row over 30 samples; integrator offset sigma from integrator_offset over 30 seeds | open |
+| R9 | Noise over 30 uV at the worst corner | noise stretch row (model, issue 3) | open |
+| R10 | Device voltage above the hv rating | vmax_v and tover_ns from the cal and eff benches at every corner; every device on a VDD-level net is sg13_hv | open |
+| R11 | CI run time over the limit on 2 cores | run time of each bench and of CI, in CPU-minutes, in the README | open |
