@@ -22,7 +22,7 @@ VDDG vddg 0 pwl(0 0 10u {vdd})
 VSS vss 0 0
 ECM vcm 0 vdd 0 0.5
 IIB ib 0 pwl(0 0 10u 5u)
-VTRI vint vcm pulse(-0.4 0.4 {t0} {thalf} {thalf} 0 {2*thalf})
+VTRI vint vcm pulse(-0.4 0.4 {t0} {thalf} {thalf} 1p {2*thalf+1p})
 XC vint vcm cmp ib vdd vss comparator
 XD cmp gp gn vddg vss gate_driver
 CLS cmp 0 20f

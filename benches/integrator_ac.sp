@@ -55,11 +55,11 @@ let ti = -i(v.x1.vlp)/(1+i(v.x1.vlp))
 let tl = (ac2.tv*ti - 1)/(ac2.tv + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
-meas ac gbw when tdb=0
-let gbwm = gbw/1e6
+meas ac gbw_hz when tdb=0
+let gbwm = gbw_hz/1e6
 echo "gbw_mhz = $&gbwm"
-meas ac phu find tph when tdb=0
-let pm = 180 + phu
+meas ac phase_u_deg find tph when tdb=0
+let pm = 180 + phase_u_deg
 echo "pm_deg = $&pm"
 .endc
 .end

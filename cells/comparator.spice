@@ -19,18 +19,23 @@ XBN1 VCN VCN VSS VSS sg13_hv_nmos w=1u l=6u ng=1       ; W/L = 1/6: VCN about 1.
 XBN2 VCP VCN VSS VSS sg13_hv_nmos w=1u l=6u ng=1       ; 5 uA out of the PMOS cascode bias diode
 XBP1 VCP VCP VDD VDD sg13_hv_pmos w=1u l=3u ng=1       ; W/L = 1/3: VCP about VDD - 1.7 V, mirror Vsd about 0.7 V
 * input pair, bodies on the common source (own n-well): no body effect at VCM = 1.35 V (2.7 V)
-XM1 D1 VCM S S sg13_hv_pmos w=20u l=1u ng=4            ; W/L = 20 at 10 uA: near weak inversion, gm ~ Id/(n UT)
-XM2 D2 VINT S S sg13_hv_pmos w=20u l=1u ng=4           ; matched to XM1 (separate instance); gate area 20 um2, Cin < 100 fF
-* pair loads and output mirrors (gain 2 to O1)
-XM3 D1 D1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1          ; diode load of XM1; L = 1u: matched mirror, pole far above 1/td
-XM4 D2 D2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1          ; diode load of XM2
-XM5 D5 D1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=2      ; 2 x XM1 current into the PMOS mirror
-XM7 D5 D5 VDD VDD sg13_hv_pmos w=4u l=1u ng=1          ; PMOS diode of the upper mirror
+XM1 D1 VCM S S sg13_hv_pmos w=40u l=1u ng=8            ; W/L = 40 at 10 uA: weak inversion, gm ~ Id/(n UT)
+XM2 D2 VINT S S sg13_hv_pmos w=40u l=1u ng=8           ; matched to XM1 (separate instance); Cin < 100 fF
+* pair loads and output mirrors (gain 2 to O1), all wide-swing cascoded: every mirror device
+* sits at the same Vds (set by VCN or VCP), so the mirrors add no systematic offset
+XM3 N3 D1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1          ; load of XM1; L = 1u: matched mirror, pole far above 1/td
+XM3C D1 VCN N3 VSS sg13_hv_nmos w=2u l=0.5u ng=1       ; cascode: XM3 Vds equal to XM5's
+XM4 N4 D2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1          ; load of XM2
+XM4C D2 VCN N4 VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XM5 N5 D1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=2      ; 2 x XM1 current into the PMOS mirror
+XM5C D5 VCN N5 VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=2
+XM7 P7 D5 VDD VDD sg13_hv_pmos w=4u l=1u ng=1          ; upper mirror input (gate on the cascode's drain)
+XM7C D5 VCP P7 VDD sg13_hv_pmos w=4u l=0.5u ng=1
 XM8 P8 D5 VDD VDD sg13_hv_pmos w=4u l=1u ng=1          ; sources 2 x I(XM1) towards O1
 XM8C O1 VCP P8 VDD sg13_hv_pmos w=4u l=0.5u ng=1       ; PMOS cascode: output resistance, O1 time constant >> td
 XM6 N6 D2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=2      ; sinks 2 x I(XM2) from O1
-XM6C O1 VCN N6 VSS sg13_hv_nmos w=2u l=0.5u ng=1       ; NMOS cascode
-XC1 O1 VSS cap_cmim w=5u l=5u                          ; C1 (with the device caps): sets td with gm1; MIM +/-10%
+XM6C O1 VCN N6 VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=2   ; NMOS cascode
+XC1 O1 VSS cap_cmim w=3u l=3u                          ; C1 = 14 fF plus device caps: sets td with gm1; MIM +/-10%
 * rail-to-rail buffer; O1 slews fast at its trip point, so the inverters add little delay
 XI1N O2 O1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1      ; small first inverter
 XI1P O2 O1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1       ; Wp = 2 Wn: trip near VDD/2

@@ -19,7 +19,7 @@ module cal_ctrl_tb;
     localparam int  NCASE    = 8;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n;                      // x at time 0, so the first drive to 0 is a negedge
     logic       sense = 1'b0;
     wire  [3:0] code;
     wire        hold, done;
@@ -87,7 +87,7 @@ module cal_ctrl_tb;
         if (ok) passed++;
         else begin
             failed++;
-            $display("FAIL at %0t ns, f0 %0.1f kHz: %s", $realtime, f0_khz, what);
+            $display("FAIL at %0t, f0 %0.1f kHz: %s", $realtime, f0_khz, what);
         end
     endtask
 
@@ -96,7 +96,7 @@ module cal_ctrl_tb;
     always @(code) begin
         if (rst_n === 1'b1 && ($realtime - last_rise) > WINDOW) begin
             bad_code_change++;
-            $display("  code changed to %0d at %0t ns, %0.0f ns after the last rising sense edge",
+            $display("  code changed to %0d at %0t, %0.0f ns after the last rising sense edge",
                      code, $realtime, $realtime - last_rise);
         end
     end
@@ -184,6 +184,7 @@ module cal_ctrl_tb;
     real cases [NCASE] = '{242.0, 260.0, 300.0, 340.0, 373.0, 281.0, 318.5, 356.0};
 
     initial begin
+        $timeformat(-9, 1, " ns", 1);
         for (int i = 0; i < NCASE; i++) run_case(cases[i], 0.0);
         run_case(300.0, 37.0);                      // reset in the middle of a trial
         $display("%0d passed, %0d failed", passed, failed);
