@@ -10,7 +10,7 @@
 * Bench: benches/core_delay.sp. Loads: GP about 16 pF, GN about 5.5 pF (output_leg).
 .subckt gate_driver CMP GP GN VDD VSS
 * GP side: NAND(CMP, NGN) -> A1 -> A2 = GP
-XNA1 NA NX VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2      ; NAND series pair: the late input (NGN) next to the output
+XNA1 NA NGN NX VSS sg13_hv_nmos w=12u l=0.45u ng=2     ; NAND series pair: the late input (NGN) next to the output
 XNA2 NX CMP VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2     ; 12u: two in series match the 8u PMOS
 XPA1 NA CMP VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2       ; CMP input about 38 fF in all
 XPA2 NA NGN VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2
