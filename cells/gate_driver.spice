@@ -28,14 +28,16 @@ XB1P B1 NB VDD VDD sg13_hv_pmos w=40u l=0.4u ng=8
 XB2N GN B1 VSS VSS sg13_hv_nmos w=120u l=0.45u ng=12    ; pulls GN down: NMOS leg off (first edge)
 XB2P GN B1 VDD VDD sg13_hv_pmos w=240u l=0.4u ng=24     ; pulls GN up: NMOS leg on (second edge); fan-out 8 into 5.5 pF
 * sense chains (dead time): GN -> NGN (inverting), GP -> NGP (inverting)
-XS1N SN1 GN VSS VSS sg13_hv_nmos w=1u l=1u ng=1         ; L = 1u: slow first stage sets the dead time floor
-XS1P SN1 GN VDD VDD sg13_hv_pmos w=2u l=1u ng=1
+XS1N SN1 GN VSS VSS sg13_hv_nmos w=1u l=4u ng=1         ; weak first stage (L = 4u) into XCS1: sets the dead time
+XS1P SN1 GN VDD VDD sg13_hv_pmos w=2u l=4u ng=1
+XCS1 SN1 VSS cap_cmim w=6u l=6u                         ; 58 fF: rise dead time >= 2 ns at fast_cold
 XS2N SN2 SN1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XS2P SN2 SN1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XS3N NGN SN2 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1     ; drives one NAND input
 XS3P NGN SN2 VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
-XT1N TP1 GP VSS VSS sg13_hv_nmos w=1u l=1u ng=1         ; same chain on the GP side
-XT1P TP1 GP VDD VDD sg13_hv_pmos w=2u l=1u ng=1
+XT1N TP1 GP VSS VSS sg13_hv_nmos w=1u l=4u ng=1         ; same chain on the GP side
+XT1P TP1 GP VDD VDD sg13_hv_pmos w=2u l=4u ng=1
+XCT1 TP1 VSS cap_cmim w=7u l=7u                         ; 78 fF: GP's own edge is faster, so more delay here
 XT2N TP2 TP1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XT2P TP2 TP1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XT3N NGP TP2 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1     ; drives one NOR input
