@@ -9,3 +9,27 @@ written by ngspice 45 both as binary and as ASCII raw and read back through spic
 vector agreed to within 6e-17 V (run here on 2026-12-22, /tmp scratch deck, not kept). The unit test
 `tests/test_fsw.py::test_reads_ngspice_binary_raw` writes a binary raw file with ngspice and reads
 its edge times back.
+
+## Integrator (block benches integrator_ac, integrator_offset, integrator_noise; runner, tt unless said)
+- GBW 5.6 MHz on the first cut. Cause: the 40u/4u PMOS pair sat in strong inversion (gm/Id about 4)
+  with Cc = 3 pF. Fix: pair 200u/1u (gm/Id about 14), a short wide second stage, smaller Cc.
+- No headroom at 2.7 V. Cause: with the pair's bulk at VDD the body effect raised |Vth| to 0.85 V.
+  Fix: the pair's bulk tied to its common source (0.70 V).
+- GBW 30 MHz at slow_hot with Cc = 1.25 to 1.5 pF. Fix: Cc = 1.0 pF, Rz raised from 1.5 k to 2.4 k to
+  win back phase margin (slow_hot GBW 36.6 MHz, PM 67 deg; fast_cold PM 60.7 deg).
+- The mirror trades offset, noise and GBW: 15u/3u gave 0.72 mV sigma; 20u/4u gave 0.63 mV but
+  40.3 nV/rtHz at slow_hot and GBW 34 MHz; 14u/6u gives 0.57 mV sigma (30 seeds at tt) and 35.5 nV/rtHz
+  A-weighted at slow_hot.
+- A systematic offset of about -0.7 mV remains (M4's drain at M6's Vgs, not M3's); it is the same in
+  both polarities and cancels across the bridge.
+
+## Calibration logic and level shifter (tb/cal_ctrl_tb.sv, benches/cal_ctrl_cosim.sp, benches/level_shift.sp)
+- The asynchronous reset waited for the first clock edge in the testbench. Cause: declaring rst_n = 0
+  makes no negedge. Fix: rst_n starts at x, so driving it to 0 is a negedge.
+- In ngspice's .control, `>` inside `let` is output redirection: it wrote a file named 0.5 and gave a
+  meaningless figure. Fix: `gt` and `lt`.
+- A behavioural oscillator at 270 kHz put the search's code-2 trial exactly on a count of 256. Fix:
+  the cosim deck runs at 275 kHz, clear of the boundary.
+- The cosim deck's dac outputs stood at full VDDD from t = 0, which would put the level shifter's
+  low-voltage inverters above their supply during the ramp. Fix in the cal bench: the bridge outputs
+  are scaled by v(vddd).
