@@ -134,8 +134,6 @@ meas tran stp_a max stp from=$&ta to=$&tb
 meas tran stn_a max stn from=$&ta to=$&tb
 let ishoot_ma = stp_a*1e3
 let ishoot_hard_ma = stn_a*1e3
-let ilpk = 0
-meas tran ilpk max @n.xp.xleg.xmp.nsg13_hv_pmos[ids] from=$&ta to=$&tb
 print vthn vthp tcmp_ns tdrv_ns tdrv_hard_ns td_core_ns tdead_rise_ns tdead_fall_ns ishoot_ma ishoot_hard_ma idd_ua
 .endc
 .end

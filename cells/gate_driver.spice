@@ -3,8 +3,8 @@
 * falls (PMOS on) only after GN has fallen, and GN rises (NMOS on) only after GP has risen.
 * CMP rises: GN falls, then GP falls (OUT goes high). CMP falls: GP rises, then GN rises.
 * The dead time is the feedback path: a sense chain of three inverters from each leg gate
-* (XS*), then the NAND or NOR and its two inverters. The sense chain's first inverter has a long L
-* so the dead time holds 2 ns at fast_cold.
+* (XS*, XT*), then the NAND or NOR and its two inverters. Each sense chain starts with a weak,
+* long-L inverter into a MIM load, so the dead time stays above 2 ns at fast_cold and under 8 ns at slow_hot.
 * Budget (architecture.md, gate_driver row): dead time 2 to 8 ns on both edges at every corner,
 * shortest at fast_cold; no cross-conduction; driver plus leg delay <= 10 ns at tt.
 * Bench: benches/core_delay.sp. Loads: GP about 16 pF, GN about 5.5 pF (output_leg).
@@ -37,7 +37,7 @@ XS3N NGN SN2 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1     ; drives one NAND input
 XS3P NGN SN2 VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
 XT1N TP1 GP VSS VSS sg13_hv_nmos w=1u l=4u ng=1         ; same chain on the GP side
 XT1P TP1 GP VDD VDD sg13_hv_pmos w=2u l=4u ng=1
-XCT1 TP1 VSS cap_cmim w=7u l=7u                         ; 78 fF: GP's own edge is faster, so more delay here
+XCT1 TP1 VSS cap_cmim w=8u l=8u                         ; 100 fF: GP's own edge is faster, so more delay here
 XT2N TP2 TP1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XT2P TP2 TP1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XT3N NGP TP2 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1     ; drives one NOR input
