@@ -33,3 +33,18 @@ its edge times back.
 - The cosim deck's dac outputs stood at full VDDD from t = 0, which would put the level shifter's
   low-voltage inverters above their supply during the ramp. Fix in the cal bench: the bridge outputs
   are scaled by v(vddd).
+
+## Comparator, gate driver, output leg (block benches comparator_delay, core_delay, leg_ron; runner)
+- Comparator delay only 2.6 ns with a plain symmetric OTA. Cause: with a gain of about 50 the output
+  followed the input statically, so the delay was the output node's own RC, a process figure, not a
+  bias-set one. Fix: cascoded output mirrors and a small MIM on the output node, so the delay comes
+  from integrating gm S t on that node (set by the bench's bias current: spread -12 % to -3 % over
+  the corners against tt).
+- Comparator edges of 15 and 59 ns. Cause: unequal Vds in the mirrors, about 10 % current mismatch
+  (11 mV of offset). Fix: wide-swing cascodes on every mirror; edges now 23.5 and 24.4 ns at tt.
+- GP never fell. Cause: the NAND's top NMOS had its gate and source pins swapped. Fix: pin order.
+- Dead time 0.4 to 0.8 ns with plain sense inverters. Fix: a weak (L = 4u) first sense stage loaded by
+  a MIM (58 fF on GN, 100 fF on GP): 2.4 to 7.2 ns over the corners, near both ends of the 2 to 8 ns
+  budget (fast_cold falling edge 2.44 ns, slow_hot rising edge 7.23 ns).
+- Bench traps: a PULSE with pw = 0 takes TSTOP as its width (use 1p); `.meas` on v(a,b) is refused in
+  control mode (use a `let` vector); cap_cmim is a subcircuit (X), not C.
