@@ -24,5 +24,9 @@ Rwp outp la 0.5
 Rload la lm 32
 Lload lm lb 100u
 Rwn lb outn 0.5
+* Pad and ESD capacitance at each output pin (5 pF). Without it the body-diode edges of the
+* inductive load in dead time stop the transient with 'timestep too small' (eff at tt, design notes).
+Cpadp outp 0 5p
+Cpadn outn 0 5p
 
 XDUT vdd 0 vddd inp inn outp outn vcm ibias code3 code2 code1 code0 hold sense driver

@@ -1,3 +1,3 @@
 * The committed typical calibration code: the code that the cal bench chooses at tt. The mc and eff
 * benches include it, so they run with the bank where typical calibration leaves it.
-.param code=6
+.param code=5

@@ -48,3 +48,17 @@ its edge times back.
   budget (fast_cold falling edge 2.44 ns, slow_hot rising edge 7.23 ns).
 - Bench traps: a PULSE with pw = 0 takes TSTOP as its width (use 1p); `.meas` on v(a,b) is refused in
   control mode (use a `let` vector); cap_cmim is a subcircuit (X), not C.
+
+## Whole driver (cal, mc, eff benches; runner, 2026-12-22)
+- eff at tt stopped at 20.6 us with 'timestep too small' at OUTP (then at LB with reltol = 1e-3; a
+  5 ns step limit and rshunt did not help). Cause: with 50 mA through the 100 uH load, dead time
+  hands the current to a leg device's body diode with nothing but junction capacitance at the pin.
+  Fix: the pad and ESD capacitance that the real pin has, 5 pF at each output in benches/harness.inc;
+  eff then ran (efficiency 91.3 %, pout 82 mW at tt).
+- fsw at slow_cold is far below tt at the same code: 222 kHz (mc, slow_cold, no mismatch, code 6)
+  against 304 kHz at tt (mc, tt, code 6), a ratio of 0.73, where the block benches' td moves only -5 %
+  and the wcs R and C take about -9 %. The 4-bit bank spans x0.85 to x1.18, so no code reaches 276 kHz
+  at slow_cold (code 0 gives about 261 kHz). Cause not yet found: the loop's delay in place differs
+  from the sum of the block benches' parts (the comparator's ramp slope scales with VDD; the
+  integrator at 2.7 V). Next: measure td in the loop at both corners, then widen the span (R7) or
+  make td track VDD less, recorded here.
