@@ -7,14 +7,14 @@ answered (the evidence asked for exists and is recorded here).
 
 | # | Finding | Test or run that answers it | State |
 |---|---|---|---|
-| R1 | Coupling far too weak | mc rows (mc_lock, mc_gap) over 30 samples at slow_cold; a run from an anti-phase start; a lock-range sweep in the model (issue 3) | open |
+| R1 | Coupling far too weak | mc rows (mc_lock, mc_gap) over 30 samples at slow_cold; a run from an anti-phase start; a lock-range sweep in the model (issue 3). mc at slow_cold, samples 1 and 2 (runner, 2026-12-22, code 6): both locked, gap 0.085 % and 0.029 %, phase 0.56 % and 0.47 %. The 30-sample rows come from signoff run; no anti-phase start has been run | partial |
 | R2 | HOLD short opens the differential loop | fb_pole: HOLD adds Rh = 15 k in parallel with Rk, never a short; cal over mismatch samples at slow_cold with the differential DC under HOLD | open |
-| R3 | Floating bank plates dump charge | cal_ctrl resets to code 15, changes code only at a rising SENSE edge and skips two periods (tb/cal_ctrl_tb.sv checks all three); cal bench waveform of F and the count at each step | open |
+| R3 | Floating bank plates dump charge | cal_ctrl resets to code 15, changes code only at a rising SENSE edge and skips two periods: tb/cal_ctrl_tb.sv checks all three (82 passed, 0 failed, make test-cal_ctrl). The cal bench saves F of both polarities (fp, fn in cal.raw); the count at each step has not been read out of a transistor run yet | partial |
 | R4 | Gain is 2.2, not 2, with Rk | Rin = 200 k against a differential transresistance of 400 k (cells/fb_pole.spice); a measured differential gain | open |
 | R5 | Plan's two fsw relations disagree by 9 % | C0 sized from T^2 ~ 48 tau td (sizing note in cells/fb_pole.spice); model_fsw row (issue 3) | open |
 | R6 | td budget counted the integrator twice | block benches: comparator_delay, core_delay, integrator_ac (excess_ns) at each corner. integrator_ac (runner, 2026-12-22): excess phase 0.29 deg = 2.64 ns at tt, 3.38 ns at slow_hot, 2.10 ns at fast_cold; GBW 45.4 / 36.6 / 54.5 MHz, PM 64.7 / 67.1 / 60.7 deg, with an ideal 5 uA IB. Comparator and driver parts not yet recorded | partial |
 | R7 | td corner spread can exceed the bank | untrimmed fsw and td at every corner (README table); fsw_idle row | open |
 | R8 | Offset budget short of 3 sigma | offset row over 30 samples; integrator offset sigma from integrator_offset over 30 seeds. integrator_offset, seeds 1 to 30 at tt (runner, 2026-12-22): sigma 0.57 mV (budget 0.8), mean -0.76 mV (systematic, common to both polarities). Offset row not yet run | partial |
 | R9 | Noise over 30 uV at the worst corner | noise stretch row (model, issue 3) | open |
-| R10 | Device voltage above the hv rating | vmax_v and tover_ns from the cal and eff benches at every corner; every device on a VDD-level net is sg13_hv | open |
-| R11 | CI run time over the limit on 2 cores | run time of each bench and of CI, in CPU-minutes, in the README | open |
+| R10 | Device voltage above the hv rating | vmax_v and tover_ns from the cal and eff benches at every corner; every device on a VDD-level net is sg13_hv. At tt (runner, 2026-12-22): cal idle vmax 3.84 V, 123 ns above 3.63 V over the final ten periods; eff at M = 0.5 vmax 4.71 V, 201 ns above. Both exceed the 3.63 V the plan allows: the body-diode excursions in dead time are not held down yet | open: exceeded |
+| R11 | CI run time over the limit on 2 cores | run time of each bench and of CI, in CPU-minutes, in the README. One thread each at tt or slow_cold (runner, 2026-12-22): cal 11.7 min (budget 6), mc sample 3.4 to 4.1 min (budget 1.5), eff 4.0 min (budget 3): all over budget | open: exceeded |
