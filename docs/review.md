@@ -10,7 +10,7 @@ answered (the evidence asked for exists and is recorded here).
 | R1 | Coupling far too weak | mc rows (mc_lock, mc_gap) over 30 samples at slow_cold; a run from an anti-phase start; a lock-range sweep in the model (issue 3). mc at slow_cold, samples 1 and 2 (runner, 2026-12-22, code 6): both locked, gap 0.085 % and 0.029 %, phase 0.56 % and 0.47 %. The 30-sample rows come from signoff run; no anti-phase start has been run | partial |
 | R2 | HOLD short opens the differential loop | fb_pole: HOLD adds Rh = 15 k in parallel with Rk, never a short; cal over mismatch samples at slow_cold with the differential DC under HOLD | open |
 | R3 | Floating bank plates dump charge | cal_ctrl resets to code 15, changes code only at a rising SENSE edge and skips two periods: tb/cal_ctrl_tb.sv checks all three (82 passed, 0 failed, make test-cal_ctrl). The cal bench saves F of both polarities (fp, fn in cal.raw); the count at each step has not been read out of a transistor run yet | partial |
-| R4 | Gain is 2.2, not 2, with Rk | Rin = 200 k against a differential transresistance of 400 k (cells/fb_pole.spice); a measured differential gain | open |
+| R4 | Gain is 2.2, not 2, with Rk | Rin = 200 k against a differential transresistance of 400 k (cells/fb_pole.spice); a measured differential gain. eff at tt with 5 pF pads (runner, 2026-12-22): mean OUTP - OUTN over the final ten periods 1.680 V for 0.825 V in, a DC gain of 2.037 (+1.8 %), read from eff.raw with backphasedriver.fsw's window_mean | answered |
 | R5 | Plan's two fsw relations disagree by 9 % | C0 sized from T^2 ~ 48 tau td (sizing note in cells/fb_pole.spice); model_fsw row (issue 3) | open |
 | R6 | td budget counted the integrator twice | block benches: comparator_delay, core_delay, integrator_ac (excess_ns) at each corner. integrator_ac (runner, 2026-12-22): excess phase 0.29 deg = 2.64 ns at tt, 3.38 ns at slow_hot, 2.10 ns at fast_cold; GBW 45.4 / 36.6 / 54.5 MHz, PM 64.7 / 67.1 / 60.7 deg, with an ideal 5 uA IB. Comparator and driver parts not yet recorded | partial |
 | R7 | td corner spread can exceed the bank | untrimmed fsw and td at every corner (README table); fsw_idle row | open |
