@@ -56,9 +56,11 @@ its edge times back.
   Fix: the pad and ESD capacitance that the real pin has, 5 pF at each output in benches/harness.inc;
   eff then ran (efficiency 91.3 %, pout 82 mW at tt).
 - fsw at slow_cold is far below tt at the same code: 222 kHz (mc, slow_cold, no mismatch, code 6)
-  against 304 kHz at tt (mc, tt, code 6), a ratio of 0.73, where the block benches' td moves only -5 %
-  and the wcs R and C take about -9 %. The 4-bit bank spans x0.85 to x1.18, so no code reaches 276 kHz
-  at slow_cold (code 0 gives about 261 kHz). Cause not yet found: the loop's delay in place differs
-  from the sum of the block benches' parts (the comparator's ramp slope scales with VDD; the
-  integrator at 2.7 V). Next: measure td in the loop at both corners, then widen the span (R7) or
-  make td track VDD less, recorded here.
+  against 304 kHz at tt (mc, tt, code 6). The first reading was that no code could reach 276 kHz there,
+  since the plan's bank moves fsw only as Cfb^-1/2 (x1.14 from code 6 to code 1). That reading was
+  wrong: the signoff cal run at slow_cold chose code 1 and ran at 304.9 kHz, and mc at slow_cold with
+  code 1 (runner) gives 295.3 kHz. In the loop, fsw moves about as Cfb^-1.1 at slow_cold, not Cfb^-1/2:
+  the loop delay in place is not a constant (the comparator's delay grows as its ramp slope falls, and
+  the slope falls with Cfb). The plan's relation T^2 ~ 48 tau td still sized C0 to within a few % at tt.
+  Cause of the steep slope not yet taken apart; the model (issue 3) must carry a slope-dependent delay
+  to meet the model_fsw row.
