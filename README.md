@@ -19,7 +19,7 @@ switching periods and searches the bank from its MSB.
    --> cal_ctrl (SystemVerilog, 19.2 MHz) --> CODE[3:0], HOLD, DONE
 ```
 
-State: issue 2 (first cuts of every block, at typical) is in progress. Every row not met and every
+State: first cuts of every block; all transistor rows met on the schematic at every corner. Every row not met and every
 part not built yet is listed in signoff/pending, which `make test` prints.
 
 ## Results
@@ -39,16 +39,30 @@ Block figures come from the block benches, run with `python -m backphasedriver.s
 | integrator offset sigma, mV, 30 seeds (integrator_offset) | 0.57 | | | | <= 0.8 |
 | level shifter up / down delay, ns (level_shift) | 3.85 / 1.06 | 4.90 / 1.28 | 5.99 / 1.19 | 2.74 / 0.95 | 1000 / 20 |
 
-Whole-driver runs (the mc bench at the committed typical code 6, `python -m backphasedriver.sim`,
-2026-12-22):
+Whole driver, per corner. Trimmed figures are from `signoff run signoff/backphasedriver.toml -j 8`
+on 2026-12-22 (schematic netlists; the cal bench with cal_ctrl in d_cosim, the eff bench at the committed
+typical code 5). The untrimmed fsw is from the mc bench without mismatch at code 6 (Cfb = 0.99 C0),
+run with `python -m backphasedriver.sim benches/mc.sp --corner C --param code=6` on the same day.
 
-| Run | fsw, kHz | gap, % | phase, % | offset, mV | idle, mA |
-|---|---|---|---|---|---|
-| mc, tt, no mismatch | 304.4 | 0.000 | 0.000 | 0.000 | 0.526 |
-| mc, slow_cold, sample 1 | 223.3 | 0.085 | 0.56 | 0.48 | 0.487 |
+| Corner | untrimmed fsw at code 6, kHz | td from block benches, ns | code chosen | cal time, us | trimmed fsw, kHz | idle, mA | efficiency at M = 0.5, % | vmax cal / eff, V |
+|---|---|---|---|---|---|---|---|---|
+| tt (3.3 V, 27 C) | 304.4 | 31.6 | 5 | 101.9 | 308.2 | 0.538 | 91.5 | 3.59 / 4.71 |
+| slow_cold (ss, 2.7 V, -20 C) | 222.4 | 30.0 | 1 | 115.8 | 304.9 | 0.511 | 90.3 | 3.00 / 4.10 |
+| slow_hot (ss, 2.7 V, 85 C) | 192.6 | 34.8 | 0 | 121.3 | 294.0 | 0.512 | 90.3 | 2.95 / 4.08 |
+| fast_cold (ff, 3.6 V, -20 C) | 366.7 | 28.9 | 15 | 94.8 | 302.9 | 0.552 | 92.7 | 3.90 / 4.96 |
+| limit | | | | <= 150 | 276 to 324 | <= 1.0 (tt) | >= 80 | 3.63 (plan, R10) |
 
-The sign-off figures of each row are those of `signoff run signoff/backphasedriver.toml` (spec/table.md
-after a run); rows not met stand in signoff/pending with their figures.
+In every cal run both polarities are locked in phase after DONE (gap and phase under 1e-8 % with no
+mismatch). Mismatch at slow_cold, 30 fixed seeds, code 5 (same signoff run): every sample locked;
+largest gap 0.29 %, largest phase 1.68 %, largest offset 14.2 mV (limits 0.5 % and 20 mV); fsw 228.9
+to 230.9 kHz at that code. The idle figures at the trimmed code with mismatch come from mc only at code 5.
+
+Run time of that signoff run, one thread a run: cal 47.1 CPU-min (4 runs, longest 13.0 min), eff 16.0
+(4 runs, longest 4.6), mc 122.5 (30 samples, longest 4.7): 185.6 CPU-min of simulation, 25 min of
+wall time on 8 cores.
+
+Not met yet: the model rows (no model), the drawn core, and the device-voltage budget of the plan
+(vmax above 3.63 V at tt and fast_cold); see signoff/pending.
 
 ## Commands
 

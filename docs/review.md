@@ -17,4 +17,4 @@ answered (the evidence asked for exists and is recorded here).
 | R8 | Offset budget short of 3 sigma | offset row over 30 samples; integrator offset sigma from integrator_offset over 30 seeds. integrator_offset, seeds 1 to 30 at tt (runner, 2026-12-22): sigma 0.57 mV (budget 0.8), mean -0.76 mV (systematic, common to both polarities). Offset row not yet run | partial |
 | R9 | Noise over 30 uV at the worst corner | noise stretch row (model, issue 3) | open |
 | R10 | Device voltage above the hv rating | vmax_v and tover_ns from the cal and eff benches at every corner; every device on a VDD-level net is sg13_hv. At tt (runner, 2026-12-22): cal idle vmax 3.84 V, 123 ns above 3.63 V over the final ten periods; eff at M = 0.5 vmax 4.71 V, 201 ns above. Both exceed the 3.63 V the plan allows: the body-diode excursions in dead time are not held down yet | open: exceeded |
-| R11 | CI run time over the limit on 2 cores | run time of each bench and of CI, in CPU-minutes, in the README. One thread each at tt or slow_cold (runner, 2026-12-22): cal 11.7 min (budget 6), mc sample 3.4 to 4.1 min (budget 1.5), eff 4.0 min (budget 3): all over budget | open: exceeded |
+| R11 | CI run time over the limit on 2 cores | run time of each bench and of CI, in CPU-minutes, in the README. One thread each at tt or slow_cold (runner, 2026-12-22): cal 11.7 min (budget 6), mc sample 3.4 to 4.1 min (budget 1.5), eff 4.0 min (budget 3): all over budget. signoff run -j 8 (2026-12-22): 185.6 CPU-min of simulation (cal 47.1, eff 16.0, mc 122.5), 25 min wall on 8 cores; on 2 cores about 93 min, under CI's 120 min but with little room for extracted reruns and faults | open: exceeded |
