@@ -16,6 +16,7 @@ periods of the final N periods; none comes from an FFT. Prints one `name = numbe
   offset_mv   |mean V(OUTP) - V(OUTN)| over the window (load ends la, lb where saved)
   idle_ma     mean current from VDD plus net power from VCM over VDD, in mA (supply power / VDD)
   pin_mw, pout_mw, efficiency_pct   supply power, power in the 32 ohm, and their ratio
+  hold_dc_mv  |mean V(OUTP) - V(OUTN)| over whole periods while HOLD is high (when the bench saved hold)
   vmax_v, tover_ns   largest |Vds|, |Vgs|, |Vgd| of the leg devices, and time spent above 3.63 V
 
 When a polarity does not switch for N+1 edges, locked = 0 is printed and the edge figures are
@@ -110,6 +111,16 @@ def figures(vectors, periods=10, after=0.0, vdd=None):
             pout = window_mean(t, across ** 2 / RLOAD, t0, t1)
             out["pout_mw"] = pout * 1e3
             out["efficiency_pct"] = pout / pin * 100 if pin > 0 else nan
+    if "hold" in vectors:
+        # Differential DC while HOLD is high (R2): over whole OUTP periods from the fifth rising edge
+        # after HOLD rises to the last one before it falls.
+        held = vectors["hold"] > 0.5 * np.max(vectors["hold"])
+        if np.any(held):
+            h0, h1 = t[np.argmax(held)], t[len(held) - 1 - np.argmax(held[::-1])]
+            edges = crossings(t, vp, vdd / 2)
+            edges = edges[(edges > h0) & (edges < h1)]
+            out["hold_dc_mv"] = (abs(window_mean(t, vp - vn, edges[4], edges[-1])) * 1e3
+                                 if len(edges) > 6 else nan)
     legs = [(f"gp{side}", f"gn{side}", f"out{side}") for side in "pn"]
     if all(name in vectors for leg in legs for name in leg):
         vs = vectors.get("vdd", np.full_like(t, vdd))

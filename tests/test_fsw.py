@@ -74,6 +74,15 @@ def test_device_voltage_stress():
     assert out["tover_ns"] == pytest.approx(10.0, abs=0.5)
 
 
+def test_differential_dc_under_hold():
+    v = vectors(300e3, 300e3)
+    t = v["time"]
+    v["hold"] = np.where((t > 10e-6) & (t < 60e-6), 1.2, 0.0)
+    v["v(outp)"] = v["v(outp)"] + np.where(v["hold"] > 0, 0.05, 0.0)
+    out = fsw.figures(v, vdd=VDD)
+    assert out["hold_dc_mv"] == pytest.approx(50.0, abs=0.5)
+
+
 def test_no_oscillation_fails_loudly():
     t = np.linspace(0, 100e-6, 1000)
     v = {"time": t, "v(outp)": np.zeros_like(t), "v(outn)": np.zeros_like(t), "v(vdd)": np.full_like(t, VDD)}
