@@ -1,6 +1,6 @@
 """Edge-time figures of a backphasedriver run.
 
-    python -m backphasedriver.fsw run/typ.raw [--periods 10] [--after-us T]
+    python -m backphasedriver.fsw run/typ.raw [--periods 10] [--after-us T] [--settle-us S]
 
 Reads an ngspice raw file (binary or ASCII, through spicelib) holding time, v(outp), v(outn) and,
 where the bench saved them, v(vdd), i(vvdd) (the VDD source), i(vvcm) and v(vcm), v(la), v(lm) and v(lb)
@@ -17,10 +17,13 @@ periods of the final N periods; none comes from an FFT. Prints one `name = numbe
   idle_ma     mean current from VDD plus net power from VCM over VDD, in mA (supply power / VDD)
   pin_mw, pout_mw, efficiency_pct   supply power, power in the 32 ohm, and their ratio
   hold_dc_mv  |mean V(OUTP) - V(OUTN)| over whole periods while HOLD is high (when the bench saved hold)
-  vmax_v, tover_ns   largest |Vds|, |Vgs|, |Vgd| of the leg devices, and time spent above 3.63 V
+  vmax_v, tover_ns   largest |Vds|, |Vgs|, |Vgd| of the leg devices over the whole run, and the
+                     time spent above 3.63 V
 
-When a polarity does not switch for N+1 edges, locked = 0 is printed and the edge figures are
-printed as nan, which fails any row that reads them.
+With --settle-us, a run that saved DONE is judged only on edges later than DONE's rising edge plus
+that settling time; a run whose DONE never rises has no such edges. When a polarity does not switch
+for N+1 edges in the window, locked = 0 is printed and the edge figures are printed as nan, which
+fails any row that reads them.
 """
 
 import argparse
@@ -62,7 +65,17 @@ def window_mean(t, y, t0, t1):
     return float(np.trapezoid(yy, tt) / (t1 - t0))
 
 
-def figures(vectors, periods=10, after=0.0, vdd=None):
+def done_time(vectors):
+    """Time of DONE's first rising edge (half its final swing), or None where it never rises."""
+    done = vectors["done"]
+    top = float(np.max(done))
+    if top <= 0.0:
+        return None
+    rises = crossings(vectors["time"], done, 0.5 * top)
+    return float(rises[0]) if len(rises) else None
+
+
+def figures(vectors, periods=10, after=0.0, vdd=None, settle=None):
     """The figures as a dict; edge figures are nan where there are too few edges."""
     vectors = bare(vectors)
     t = vectors["time"]
@@ -71,8 +84,14 @@ def figures(vectors, periods=10, after=0.0, vdd=None):
     if vdd is None:
         raise ValueError("the raw file has no v(vdd), and no --vdd was given")
     out = {}
+    if settle is not None:
+        if "done" not in vectors:
+            raise ValueError("--settle-us needs v(done) in the raw file")
+        t_done = done_time(vectors)
+        out["done_us"] = t_done * 1e6 if t_done is not None else float("nan")
+        after = max(after, t_done + settle) if t_done is not None else float(t[-1])
     vp, vn = vectors["outp"], vectors["outn"]
-    keep = t >= after
+    keep = t >= min(after, float(t[-2]))
     rp = crossings(t[keep], vp[keep], vdd / 2)
     rn = crossings(t[keep], vn[keep], vdd / 2)
     fp = crossings(t[keep], vp[keep], vdd / 2, rising=False)
@@ -98,7 +117,9 @@ def figures(vectors, periods=10, after=0.0, vdd=None):
         out["locked"] = 1.0 if gap < 0.5 and phase < 5.0 else 0.0
         a, b = (vectors["la"], vectors["lb"]) if "la" in vectors else (vp, vn)
         out["offset_mv"] = abs(window_mean(t, a - b, t0, t1)) * 1e3
-    if "i(vvdd)" in vectors:
+    if "i(vvdd)" in vectors and not switching:
+        out.update(pin_mw=float("nan"), idle_ma=float("nan"))
+    elif "i(vvdd)" in vectors:
         # ngspice gives a source's current flowing into its + terminal: the supply delivers -i.
         pin = window_mean(t, -vectors["i(vvdd)"] * vectors.get("vdd", vdd), t0, t1)
         if "i(vvcm)" in vectors and "vcm" in vectors:
@@ -124,15 +145,14 @@ def figures(vectors, periods=10, after=0.0, vdd=None):
     legs = [(f"gp{side}", f"gn{side}", f"out{side}") for side in "pn"]
     if all(name in vectors for leg in legs for name in leg):
         vs = vectors.get("vdd", np.full_like(t, vdd))
-        late = t >= after
         stress = []
         for gp, gn, o in legs:
             g_p, g_n, v_o = vectors[gp], vectors[gn], vectors[o]
             stress += [np.abs(vs - v_o), np.abs(vs - g_p), np.abs(g_p - v_o),   # PMOS: Vds, Vgs, Vgd
                        np.abs(v_o), np.abs(g_n), np.abs(g_n - v_o)]            # NMOS: Vds, Vgs, Vgd
         worst = np.max(np.vstack(stress), axis=0)
-        out["vmax_v"] = float(np.max(worst[late]))
-        over = (worst > VRATED) & late
+        out["vmax_v"] = float(np.max(worst))
+        over = worst > VRATED
         dt = np.diff(t, append=t[-1])
         out["tover_ns"] = float(np.sum(dt[over]) * 1e9)
     return out
@@ -148,9 +168,12 @@ def main(argv=None):
     parser.add_argument("raw")
     parser.add_argument("--periods", type=int, default=10)
     parser.add_argument("--after-us", type=float, default=0.0, help="ignore edges before this time")
+    parser.add_argument("--settle-us", type=float,
+                        help="judge only edges this long after DONE rises (needs v(done))")
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
-    values = figures(read(args.raw), args.periods, args.after_us * 1e-6, args.vdd)
+    settle = args.settle_us * 1e-6 if args.settle_us is not None else None
+    values = figures(read(args.raw), args.periods, args.after_us * 1e-6, args.vdd, settle)
     show(values)
     return 0
 

@@ -1,10 +1,4 @@
 bias_dc: output currents of the bias block after a supply ramp
-* Supply ramp 0 to vdd in 10 us; IBIAS (10 uA from VDD) follows it. Each IB pin is held at
-* VDD - 1 V through a voltage source whose current is the output (20 to 30 us). From 30 to 50 us
-* the IB_INTP pin ramps slowly from VDD - 0.3 V down to 0.5 V: the spread of its current over that
-* range, (max - min) / mean, is ib_span_pct.
-* Figures: ib_intp_ua, ib_intn_ua, ib_cmpp_ua, ib_cmpn_ua, idd_ua (all current from VDD: IBIAS and
-* the four outputs, as the blocks draw it), ib_span_pct.
 .include ../cells/bias.spice
 .param vdd=3.3
 .option method=gear reltol=1e-4

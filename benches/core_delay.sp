@@ -1,14 +1,7 @@
-core_delay: one polarity's core (comparator, gate driver, output leg): delays, dead time, idle current
-* Budget: comparator <= 28 ns, driver plus leg <= 10 ns at tt; dead time 2 to 8 ns, no cross-conduction.
-* VINT is a triangle of +/-0.4 V about VCM at {slope} V/us from t = 0 (so the inductor current has no
-* DC build-up through the supply ramp); edges are measured after 12.5 us, two of each direction.
-* XP: OUTP loaded by 0.5 + 16 ohm + 50 uH to VDD/2 (half the bridge load): inductor ripple about
-* +/-26 mA, so each edge is commutated by the load. XN: the same core with OUT unloaded, on its own
-* supply: the idle in-phase bridge, where the load carries no current and every edge is hard switched;
-* idd_ua is its supply current (comparator, driver and leg switching; IB's 5 uA included).
-* Dead time: from the leg gates crossing the devices' thresholds (constant current 0.1 uA x W/L at
-* |Vds| = 0.1 V, found on replica devices by a DC sweep at the corner). Shoot-through: the largest
-* min(PMOS, NMOS) channel current. A measure that fails leaves its figure at about 1e9 ns.
+core_delay: delays, dead time and shoot-through of one polarity's core
+* xp drives half the bridge load, so the inductor commutates each edge; xn is unloaded, the idle
+* in-phase bridge where every edge is hard switched. dead time is taken where the leg gates cross a
+* constant-current threshold (0.1 uA x W/L at 0.1 V) found on replica devices at the corner.
 .include ../cells/comparator.spice
 .include ../cells/gate_driver.spice
 .include ../cells/output_leg.spice

@@ -1,5 +1,4 @@
-* fixed_code: CODE3..0 at the committed typical code and HOLD low from t = 0, at VDDD levels
-* following the VDDD ramp (the mc and eff benches run the driver with no logic).
+* bank at the committed typical code and HOLD low, following the VDDD ramp
 .include typical_code.inc
 Vc3 code3 0 pwl(0 0 10u {vddd*floor(code/8)})
 Vc2 code2 0 pwl(0 0 10u {vddd*(floor(code/4)-2*floor(code/8))})

@@ -1,9 +1,3 @@
-* harness: what the cal, mc and eff benches share: the cells, the supplies ramped from zero, the
-* bias current, the load and its wiring, and the driver. The deck that includes it drives INP and
-* INN, and CODE3..0 and HOLD (the logic in cal, fixed sources in mc and eff).
-*
-* Every run ramps VDD from 0 to {vdd} in 10 us, VDDD to {vddd} alike; VCM = VDD/2 and IBIAS
-* (10 uA, drawn from VDD) follow the ramp; no .ic, no uic (architecture, benches).
 .include ../cells/integrator.spice
 .include ../cells/comparator.spice
 .include ../cells/gate_driver.spice
@@ -15,17 +9,20 @@
 .include ../cells/polarity.spice
 .include ../cells/driver.spice
 
+* supplies and bias, ramped from zero
 Vvdd vdd 0 pwl(0 0 10u {vdd})
 Vvddd vddd 0 pwl(0 0 10u {vddd})
 Vvcm vcm 0 pwl(0 0 10u {vdd/2})
 Ibias vdd ibias pwl(0 0 10u 10u)
-* Load: 0.5 ohm of wiring and bond in each leg (extraction does not give it), 32 ohm + 100 uH.
+Cbias ibias 0 2p                ; pin and wiring
+
+* load, with 0.5 ohm of wiring and bond in each leg
 Rwp outp la 0.5
 Rload la lm 32
 Lload lm lb 100u
 Rwn lb outn 0.5
-* Pad and ESD capacitance at each output pin (5 pF). Without it the body-diode edges of the
-* inductive load in dead time stop the transient with 'timestep too small' (eff at tt, design notes).
+
+* pad and esd capacitance; without it the body-diode edges in dead time stop the transient
 Cpadp outp 0 5p
 Cpadn outn 0 5p
 

@@ -1,7 +1,4 @@
-integrator_ac: integrator in its closed loop (Rin, Cint, RfbB to VCM, 100 fF load) and open loop at DC
-* Figures: a0_db (op-amp DC gain), gbw_mhz and pm_deg (loop gain as an integrator, Tian's
-* probe at the op-amp output), excess_deg and excess_ns (VINT/VIN against an ideal integrator at
-* 300 kHz), idd_ua (one integrator, including its 5 uA reference).
+integrator_ac: gain, bandwidth and phase margin of the integrator as connected
 .include ../cells/integrator.spice
 .param vdd=3.3
 Vdd vdd 0 {vdd}

@@ -1,11 +1,4 @@
-integrator_noise: input-referred noise of the integrator's op-amp in its closed loop
-* The integrator as in the driver: Rin from VIN (at VCM), RfbB 100 kohm from X to VCM (noiseless
-* here: it belongs to fb_pole's budget), 100 fF on VINT, DC operating point through 1e12 H.
-* .noise from VINT referred to a source in series with the + input (VCM pin): that is the op-amp's
-* equivalent input noise plus Rin's noise as it appears there (x Rp/Rin, Rp = Rin || RfbB).
-* Figures in nV/rtHz: noise_<f>_nv (total referred to the + input), rin_<f>_nv (Rin's part),
-* amp_<f>_nv (op-amp alone, the budget's figure), and the A-weighted-band rms average of each
-* (power averaged over 20 Hz to 20 kHz with the A weighting), noise_aw_nv, amp_aw_nv.
+integrator_noise: input-referred noise of the integrator in its closed loop
 .include ../cells/integrator.spice
 .param vdd=3.3
 .option sparse

@@ -1,8 +1,4 @@
-integrator_offset: input-referred offset of the integrator for one mismatch sample (--seed N)
-* The integrator as in the driver with DC feedback through RfbB (100 kohm, X to VINT), VIN at VCM.
-* Supply ramp 0 to vdd in 10 us, VCM and the 5 uA reference follow; settled figures at 30 to 40 us.
-* vos_mv = V(X) - V(VCM): the op-amp input offset held by the loop; vout_mv = V(VINT) - V(VCM),
-* which is vos x the DC noise gain 1 + RfbB/Rin = 1.5.
+integrator_offset: input offset of the integrator, one mismatch sample
 .include ../cells/integrator.spice
 .param vdd=3.3
 .option method=gear reltol=1e-4

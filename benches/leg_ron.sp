@@ -1,6 +1,4 @@
-leg_ron: on-resistance of the output leg, gates fully driven, 50 mA forced
-* Budget: Ron <= 1.0 ohm each at slow_hot. Leg A: PMOS on (GP = GN = VSS), 50 mA drawn from OUT.
-* Leg B: NMOS on (GP = GN = VDD), 50 mA pushed into OUT. Supply ramps 0 to vdd in 10 us.
+leg_ron: on-resistance of the output leg at 50 mA, gates fully driven
 .include ../cells/output_leg.spice
 .param vdd=3.3
 .option method=gear reltol=1e-4

@@ -1,14 +1,4 @@
-level_shift: up-shift settle time, down-shift delay and idle supply currents
-* Budget (architecture.md, level_shift): up-shifters settle within 1 us at slow_cold; down-shifter
-* delay <= 20 ns; no static current. VDD and VDDD ramp from 0 in 10 us with the inputs at cal_ctrl's
-* reset values (CODE = 15, HOLD = 0); then CODE and HOLD toggle at 20 us and 25 us, SENSE_H runs two
-* 300 kHz periods from 30 us, and 40 to 50 us is idle for the static currents.
-* Figures: tup_ns (worst input 50% to output 10%/90% of VDD over CODE0 and HOLD, both edges),
-* tdown_ns (worst SENSE_H 50% to SENSE 50%, both edges), cin_ff (SENSE_H input, charge over a rising
-* edge / VDD), idd_ua, iddd_ua (mean over 40 to 50 us),
-* preset_ok (1 when CODE_H0 is above and HOLD_H below half of VDD at 4 us and at 9 us of the ramp:
-* at 4 us VDDD is still under the hv NMOS threshold, so the latch's power-up preset holds them).
-
+level_shift: up-shift settling, down-shift delay and idle supply currents
 .param vdd=3.3 vddd=1.2
 .csparam vdd={vdd}
 .csparam vddd={vddd}

@@ -19,9 +19,9 @@
 
 ## Benches
 - Plain ngspice decks under benches/, one a file, a title line first. They hold no models and no
-  .lib: `python -m backphasedriver.sim DECK --corner tt [--seed N] [--out run/...]` adds the kit's
-  corner sections, temperature, seed and the corner's parameters (vdd, vddd), the same way signoff
-  does. A deck may hold `.param vdd=3.3 vddd=1.2` defaults; the corner's values come after them.
+  .lib: `signoff sim signoff/backphasedriver.toml BENCH --corner tt [--samples N] [--at NAME=VALUE]
+  [--out run/...]` adds the kit's corner sections, temperature, seed and the corner's parameters
+  (vdd, vddd). A deck may hold `.param vdd=3.3 vddd=1.2` defaults; the corner's values win.
 - `.include ../cells/NAME.spice` (relative to benches/) for every cell used.
 - Transient runs ramp VDD from 0 to {vdd} in 10 us (VDDD to {vddd} alike); VCM = VDD/2 and IBIAS
   follow the ramp; no .ic, no uic. AC and .noise runs may start from an operating point; .noise
@@ -29,5 +29,8 @@
 - Figures are printed as `name = number` (meas, print or echo), in the unit their name ends with
   (`_ns`, `_mv`, `_db`, `_deg`, `_mhz`, `_ohm`, `_ua`, `_us`). A figure never rests on a measure
   that may fail.
-- Save only the vectors needed (`save` in .control). `set num_threads=1` comes from the runner.
+- Save only the vectors needed (`save` in .control). `set num_threads=1` comes from signoff.
 - Options that helped on SG13G2 transients: `.option method=gear reltol=1e-4`.
+- Whole-driver transients run as `tran 20n STOP`. TSTEP caps the internal step, so `tran 2n` never
+  steps more than 2 ns; with 20 ns truncation error sets the step between edges. Caps of 50 ns
+  and 100 ns stopped with 'timestep too small' on the bias and integrator nodes.
