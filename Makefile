@@ -3,7 +3,8 @@
 #   make typ        the whole driver with its logic at typical (cal bench); leaves run/typ.raw
 #   make corners    cal and eff at every corner
 #   make mc VDD=2.7 the fixed-seed mismatch samples at the corner of that supply (2.7: slow_cold)
-#   make blocks     the block benches at every corner
+#   make blocks     the block benches at every corner, on the schematics
+#   make core       the core's layout, its DRC, LVS and extraction, and the core's own sign-off
 #   make test       unit tests, the logic testbench, signoff run on every configuration, pending list
 SHELL := /bin/bash
 PY := .venv/bin/python
@@ -19,7 +20,7 @@ SAMPLES ?= 30
 BLOCKS := integrator_ac comparator_delay core_delay leg_ron bias_dc level_shift
 
 .PHONY: all venv typ corners mc blocks test clean
-all: venv build/cal_ctrl/cal_ctrl.vvp
+all: venv build/cal_ctrl/cal_ctrl.vvp build/extracted/core_fingers.spice
 
 venv: .venv/stamp
 .venv/stamp: requirements.txt
@@ -28,6 +29,13 @@ venv: .venv/stamp
 	touch $@
 
 include rtl/cal_ctrl.mk
+include layout/core.mk
+
+build/extracted/core.spice: build/core/core.gds signoff/core.toml $(wildcard cells/*.spice)
+	signoff extract signoff/core.toml core
+
+build/extracted/core_fingers.spice: build/extracted/core.spice backphasedriver/fingers.py | venv
+	$(PY) -m backphasedriver.fingers $< $@
 
 typ: all
 	$(SIM) cal --corner tt --out run/typ
@@ -41,7 +49,7 @@ mc: all
 	$(SIM) mc --corner $(MC_CORNER) --samples $(SAMPLES) -j $(JOBS) --out run/mc-$(MC_CORNER)
 
 blocks: all
-	$(SIM) $(BLOCKS) --corner $(CORNERS) --samples 0 -j $(JOBS) --out run/blocks
+	$(SIM) $(BLOCKS) --corner $(CORNERS) --samples 0 --schematic -j $(JOBS) --out run/blocks
 
 test: all
 	$(PY) -m pytest -q tests

@@ -27,14 +27,14 @@ XB2P GN B1 VDD VDD sg13_hv_pmos w=240u l=0.4u ng=24     ; nmos leg on, second ed
 * sense chains
 XS1N SN1 GN VSS VSS sg13_hv_nmos w=1u l=4u ng=1         ; weak, l = 4u: sets the dead time
 XS1P SN1 GN VDD VDD sg13_hv_pmos w=2u l=4u ng=1
-XCS1 SN1 VSS cap_cmim w=6u l=6u                         ; 58 fF: rising dead time >= 2 ns at fast_cold
+XCS1 SN1 VSS cap_cmim w=2.5u l=2.5u                     ; 9 fF plus about 30 fF of drawn wiring: rising dead time 3.2 to 7.1 ns
 XS2N SN2 SN1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XS2P SN2 SN1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XS3N NGN SN2 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XS3P NGN SN2 VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
 XT1N TP1 GP VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 XT1P TP1 GP VDD VDD sg13_hv_pmos w=2u l=4u ng=1
-XCT1 TP1 VSS cap_cmim w=8u l=8u                         ; 100 fF: GP's own edge is faster
+XCT1 TP1 VSS cap_cmim w=6u l=6u                         ; 54 fF plus about 30 fF of drawn wiring: GP's own edge is faster
 XT2N TP2 TP1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XT2P TP2 TP1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XT3N NGP TP2 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1

@@ -1,0 +1,480 @@
+import os
+import klayout.db as db
+
+# device sizes, as in the cells' SPICE
+# name: (type, drain, gate, source, total width um, length um, fingers)
+LEG = {
+    "XMP": ("p", "OUT", "GP", "VDD", 9000, 0.4, 900),
+    "XMN": ("n", "OUT", "GN", "VSS", 2600, 0.45, 260),
+}
+LEG_UNIT_FINGERS = {"XMP": 90, "XMN": 65}
+
+DRIVER = {
+    "XNA1": ("n", "NA", "NGN", "NX", 12, 0.45, 2),
+    "XNA2": ("n", "NX", "CMP", "VSS", 12, 0.45, 2),
+    "XPA1": ("p", "NA", "CMP", "VDD", 8, 0.4, 2),
+    "XPA2": ("p", "NA", "NGN", "VDD", 8, 0.4, 2),
+    "XA1N": ("n", "A1", "NA", "VSS", 30, 0.45, 6),
+    "XA1P": ("p", "A1", "NA", "VDD", 60, 0.4, 12),
+    "XA2N": ("n", "GP", "A1", "VSS", 240, 0.45, 24),
+    "XA2P": ("p", "GP", "A1", "VDD", 480, 0.4, 48),
+    "XNB1": ("n", "NB", "CMP", "VSS", 4, 0.45, 1),
+    "XNB2": ("n", "NB", "NGP", "VSS", 4, 0.45, 1),
+    "XPB1": ("p", "NY", "CMP", "VDD", 16, 0.4, 4),
+    "XPB2": ("p", "NB", "NGP", "NY", 16, 0.4, 4),
+    "XB1N": ("n", "B1", "NB", "VSS", 20, 0.45, 4),
+    "XB1P": ("p", "B1", "NB", "VDD", 40, 0.4, 8),
+    "XB2N": ("n", "GN", "B1", "VSS", 120, 0.45, 12),
+    "XB2P": ("p", "GN", "B1", "VDD", 240, 0.4, 24),
+    "XS1N": ("n", "SN1", "GN", "VSS", 1, 4, 1),
+    "XS1P": ("p", "SN1", "GN", "VDD", 2, 4, 1),
+    "XS2N": ("n", "SN2", "SN1", "VSS", 1, 0.45, 1),
+    "XS2P": ("p", "SN2", "SN1", "VDD", 2, 0.4, 1),
+    "XS3N": ("n", "NGN", "SN2", "VSS", 2, 0.45, 1),
+    "XS3P": ("p", "NGN", "SN2", "VDD", 4, 0.4, 1),
+    "XT1N": ("n", "TP1", "GP", "VSS", 1, 4, 1),
+    "XT1P": ("p", "TP1", "GP", "VDD", 2, 4, 1),
+    "XT2N": ("n", "TP2", "TP1", "VSS", 1, 0.45, 1),
+    "XT2P": ("p", "TP2", "TP1", "VDD", 2, 0.4, 1),
+    "XT3N": ("n", "NGP", "TP2", "VSS", 2, 0.45, 1),
+    "XT3P": ("p", "NGP", "TP2", "VDD", 4, 0.4, 1),
+}
+
+# each input pair device is drawn as two 1-finger segments, ABBA between dummies
+COMPARATOR = {
+    "XMB": ("p", "IB", "IB", "VDD", 4, 2, 1),
+    "XT1": ("p", "S1", "IB", "VDD", 16, 2, 4),
+    "XT2": ("p", "S2", "IB", "VDD", 16, 2, 4),
+    "XT3": ("p", "S3", "IB", "VDD", 16, 2, 4),
+    "XBP": ("p", "VBN", "IB", "VDD", 4, 2, 1),
+    "XBN": ("n", "VBN", "VBN", "VSS", 2, 2, 1),
+    "XP1H": ("p", "H1", "VCM", "S1", 5, 0.5, 1),
+    "XP1L": ("p", "L1", "VINT", "S1", 5, 0.5, 1),
+    "XD1H": ("n", "H1", "H1", "VSS", 1.5, 0.5, 1),
+    "XD1L": ("n", "L1", "L1", "VSS", 1.5, 0.5, 1),
+    "XX1H": ("n", "H1", "L1", "VSS", 1, 0.5, 1),
+    "XX1L": ("n", "L1", "H1", "VSS", 1, 0.5, 1),
+    "XP2H": ("p", "H2", "L1", "S2", 5, 0.5, 1),
+    "XP2L": ("p", "L2", "H1", "S2", 5, 0.5, 1),
+    "XD2H": ("n", "H2", "H2", "VSS", 1.5, 0.5, 1),
+    "XD2L": ("n", "L2", "L2", "VSS", 1.5, 0.5, 1),
+    "XX2H": ("n", "H2", "L2", "VSS", 1, 0.5, 1),
+    "XX2L": ("n", "L2", "H2", "VSS", 1, 0.5, 1),
+    "XP3H": ("p", "H3", "L2", "S3", 5, 0.5, 1),
+    "XP3L": ("p", "L3", "H2", "S3", 5, 0.5, 1),
+    "XD3H": ("n", "H3", "H3", "VSS", 1.5, 0.5, 1),
+    "XD3L": ("n", "L3", "L3", "VSS", 1.5, 0.5, 1),
+    "XX3H": ("n", "H3", "L3", "VSS", 1, 0.5, 1),
+    "XX3L": ("n", "L3", "H3", "VSS", 1, 0.5, 1),
+    "XOH": ("n", "P0", "H3", "VSS", 0.75, 0.5, 1),
+    "XOL": ("n", "O1", "L3", "VSS", 0.75, 0.5, 1),
+    "XPD": ("p", "P0", "P0", "VDD", 4, 1, 1),
+    "XPO": ("p", "O1", "P0", "VDD", 4, 1, 1),
+    "XI1N": ("n", "O2", "O1", "VSS", 1, 0.45, 1),
+    "XI1P": ("p", "O2", "O1", "VDD", 3, 0.4, 1),
+    "XSP": ("p", "SP", "IB", "VDD", 4, 2, 1),
+    "XSWP": ("p", "O3", "O2", "SP", 1, 0.4, 1),
+    "XSWN": ("n", "O3", "O2", "SN", 1, 0.45, 1),
+    "XSN": ("n", "SN", "VBN", "VSS", 2, 2, 1),
+    "XCN": ("n", "VSS", "O3", "VSS", 2, 2, 1),
+    "XCP": ("p", "VDD", "O3", "VDD", 2, 2, 1),
+    "XI3N": ("n", "O4", "O3", "VSS", 1, 0.45, 1),
+    "XI3P": ("p", "O4", "O3", "VDD", 3, 0.4, 1),
+    "XI4N": ("n", "CMP", "O4", "VSS", 4, 0.45, 1),
+    "XI4P": ("p", "CMP", "O4", "VDD", 8, 0.4, 2),
+    "DUMP1": ("p", "S1", "S1", "S1", 5, 0.5, 1),
+    "DUMP2": ("p", "S2", "S2", "S2", 5, 0.5, 1),
+    "DUMP3": ("p", "S3", "S3", "S3", 5, 0.5, 1),
+    "DUMN": ("n", "VSS", "VSS", "VSS", 1.5, 0.5, 1),
+}
+
+# MIM caps: name: (top plate, bottom plate, w um, l um)
+CAPS = {
+    "XCS1": ("SN1", "VSS", 2.5, 2.5),
+    "XCT1": ("TP1", "VSS", 6, 6),
+}
+
+DEVICES = dict(DRIVER, **COMPARATOR)
+
+# rows from the bottom: (type, bulk, items), each ending at the spines; the comparator sits
+# farthest from the leg, and the sense chains next to the spines keep their tracks short
+ROWS = [
+    ("n", "VSS", ["DUMN", "XD1H", "XX1L", "XX1H", "XD1L", "DUMN", "XD2H", "XX2L", "XX2H", "XD2L",
+                  "DUMN", "XD3H", "XX3L", "XX3H", "XD3L", "DUMN",
+                  "XBN", "XSN", "XCN", "XOH", "XOL", "XSWN", "XI1N", "XI3N", "XI4N"]),
+    ("p", "S1", ["DUMP1", "XP1H", "XP1L", "XP1L", "XP1H", "DUMP1"]),
+    ("p", "S2", ["DUMP2", "XP2H", "XP2L", "XP2L", "XP2H", "DUMP2"]),
+    ("p", "S3", ["DUMP3", "XP3H", "XP3L", "XP3L", "XP3H", "DUMP3"]),
+    ("p", "VDD", ["XMB", "XT1", "XT2", "XT3", "XBP", "XSP", "XPD", "XPO",
+                  "XSWP", "XCP", "XI1P", "XI3P", "XI4P"]),
+    ("n", "VSS", ["XNA1", "XNA2", "XNB1", "XNB2", "XA1N", "XB1N",
+                  "XS3N", "XT3N", "XS2N", "XT2N", "XS1N", "XT1N"]),
+    ("c", None, ["XCS1", "XCT1"]),
+    ("p", "VDD", ["XPA1", "XPA2", "XPB1", "XPB2", "XA1P", "XB1P",
+                  "XS3P", "XT3P", "XS2P", "XT2P", "XS1P", "XT1P"]),
+    ("n", "VSS", ["XB2N", "XA2N"]),
+    ("p", "VDD", ["XB2P", "XA2P"]),
+]
+LEG_ROW = 8
+
+# supply and gate nets that reach the leg get wide spines; the weak sense nodes get room
+WIDE = {"VDD": 1.6, "VSS": 1.6, "GP": 1.6, "GN": 1.6}
+QUIET = {"SN1", "SN2", "NGN", "TP1", "TP2", "NGP"}
+PORTS = ["VINT", "VCM", "CMP", "IB"]
+
+# the kit's DC current density (technology LEF): Metal1 1 mA/um, Metal2 to Metal5 2 mA/um,
+# Via1 to Via4 0.4 mA a cut. The leg is sized for its 60 mA peak as if it were DC: a strap
+# carries half of its unit's current, a bus all of it on Metal3 and Metal4 together.
+LEG_PEAK_MA = 60.0
+METAL_MA_PER_UM = 2.0
+STRAP = 4.75
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal3.text": (30, 25), "Metal3.pin": (30, 2),
+}
+VIA = 0.19
+TRACK = 0.6
+GRID = 0.005
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("core")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+
+
+def square(name, x, y, size):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def pcell(name, x, y, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
+
+
+def via_stack(x, y, lower, upper):
+    # cuts from metal number lower to upper at (x, y), with landing pads between
+    for level in range(lower, upper):
+        square("Via%d" % level, x, y, VIA)
+    for level in range(lower + 1, upper):
+        box("Metal%d" % level, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+
+
+def label(name, text, x, y):
+    top.shapes(layer[name]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+
+# each terminal drops on Metal3 to its net's Metal2 track in the channel under its row
+drops = []
+
+
+def mos(row, kind, net_d, net_g, net_s, w, l, ng, x0, y0, strap=None):
+    """Draw one multi-finger device with its straps; returns its right edge and top."""
+    pcell("pmosHV" if kind == "p" else "nmosHV", x0, y0, w="%gu" % w, l="%gu" % l, ng=ng)
+    finger = w / ng
+    pitch = l + 0.38
+    width = ng * pitch + 0.3
+    right = x0 + max(width, 1.8)
+    height = strap or min(max((finger - 0.4) / 2, 0.3), STRAP)
+    straps = {"S": (y0 + 0.05, y0 + 0.05 + height), "D": (y0 + finger - 0.05 - height, y0 + finger - 0.05)}
+    if finger < 1.0:
+        # no room for two straps on the fingers: the source strap goes below them
+        straps["S"] = (y0 - 0.45, y0 - 0.15)
+
+    # source and drain strips, widened for current and vias
+    for k in range(ng + 1):
+        xc = x0 + k * pitch + 0.15
+        low, high = straps["S" if k % 2 == 0 else "D"]
+        box("Metal1", xc - 0.145, min(y0, low - 0.05), xc + 0.145, y0 + finger)
+        count = max(1, int((high - low - 0.1 + 0.31) / 0.5))
+        for i in range(count):
+            square("Via1", xc, (low + high) / 2 + (i - (count - 1) / 2) * 0.5, VIA)
+    for low, high in straps.values():
+        box("Metal2", x0, low, right, high)
+
+    # gate bar above the fingers
+    top_bar = y0 + finger + 0.3
+    for k in range(ng):
+        gx = x0 + k * pitch + 0.34
+        box("GatPoly", gx, y0 + finger, gx + l, top_bar)
+        square("Cont", gx + l / 2, top_bar + 0.16, 0.16)
+    box("GatPoly", x0 + 0.34, top_bar, x0 + 0.34 + (ng - 1) * pitch + l, top_bar + 0.32)
+    box("Metal1", x0, top_bar + 0.03, right, top_bar + 0.29)
+
+    # drops: gate, source, drain, repeated along wide devices
+    x = x0 + 0.3
+    while row is not None and x + 1.35 <= right:
+        gy = top_bar + 0.16
+        square("Via1", x, gy, VIA)
+        box("Metal2", x - 0.25, gy - 0.15, x + 0.25, gy + 0.15)
+        square("Via2", x, gy, VIA)
+        drops.append((row, net_g, x, gy))
+        for net, xs, key in ((net_s, x + 0.6, "S"), (net_d, x + 1.2, "D")):
+            low, high = straps[key]
+            square("Via2", xs, (low + high) / 2, VIA)
+            drops.append((row, net, xs, (low + high) / 2))
+        x += 1.8
+    return right, top_bar + 0.32
+
+
+def cap(row, net_top, net_bottom, w, l, x0, y0):
+    """MIM cap with its top plate brought out on TopMetal1 to a Metal5 island."""
+    pcell("cmim", x0 + 0.6, y0 + 0.6, w="%gu" % w, l="%gu" % l)
+    plate = x0 + w + 1.2
+    via_stack(x0 + 0.3, y0 + 0.3, 3, 5)
+    drops.append((row, net_bottom, x0 + 0.3, y0 + 0.3))
+    px, py = plate + 0.71, y0 + 0.6 + 0.24 + 0.82
+    box("TopMetal1", x0 + 0.6 + 0.24, py - 0.82, px + 0.82, py + 0.82)
+    square("TopVia1", px, py, 0.42)
+    square("Metal5", px, py, 0.62)
+    via_stack(px, py, 3, 5)
+    drops.append((row, net_top, px, py))
+    return px + 0.82, y0 + l + 1.2
+
+
+def tap(kind, x0, x1, y, row, net):
+    box("Activ", x0, y, x1, y + 0.4)
+    if kind == "n":
+        box("pSD", x0 - 0.1, y - 0.1, x1 + 0.1, y + 0.5)
+    x = x0 + 0.2
+    while x + 0.2 <= x1:
+        square("Cont", x, y + 0.2, 0.16)
+        x += 0.5
+    box("Metal1", x0, y + 0.05, x1, y + 0.35)
+    if row is not None:
+        via_stack(x0 + 0.3, y + 0.2, 1, 3)
+        drops.append((row, net, x0 + 0.3, y + 0.2))
+
+
+def stripes(left, right, from_right=False):
+    """Split a bus into stripes under the kit's 30 um slit limit, aligned to one edge."""
+    pieces = []
+    edge = right if from_right else left
+    while True:
+        near, far = (edge - 10.0, edge) if from_right else (edge, edge + 10.0)
+        near, far = max(near, left), min(far, right)
+        if far - near < 2.0:
+            break
+        pieces.append((near, far))
+        edge = near - 0.8 if from_right else far + 0.8
+    return pieces
+
+
+def item_width(kind, item):
+    if kind == "c":
+        return CAPS[item][2] + 2.73
+    w, l, ng = DEVICES[item][4:]
+    return max(ng * (l + 0.38) + 0.3, 1.8)
+
+
+def row_width(kind, items):
+    gap = 2.0 if kind == "c" else 0.8
+    return sum(item_width(kind, item) for item in items) + gap * (len(items) - 1) + 1.0
+
+
+def row_nets(kind, bulk, items):
+    nets = {bulk} if bulk else set()
+    for item in items:
+        if kind == "c":
+            nets.update(CAPS[item][:2])
+        else:
+            nets.update(DEVICES[item][1:4])
+    return sorted(nets)
+
+
+
+# generic rows, right-aligned
+row_right = max(row_width(kind, items) for kind, bulk, items in ROWS)
+y = 0.0
+channels = []
+for index, (kind, bulk, items) in enumerate(ROWS):
+    x_start = row_right - row_width(kind, items)
+    nets = row_nets(kind, bulk, items)
+    slots = []
+    for net in nets:
+        slots += [None, net, None] if net in QUIET else [net]
+    tracks = {net: y + 0.45 + i * TRACK for i, net in enumerate(slots) if net}
+    channels.append(tracks)
+    y_device = y + len(slots) * TRACK + 1.7
+    x = x_start + 1.0
+    height = 0.0
+    for item in items:
+        if kind == "c":
+            right, ceiling = cap(index, *CAPS[item], x, y_device)
+        else:
+            kind_item, net_d, net_g, net_s, w, l, ng = DEVICES[item]
+            right, ceiling = mos(index, kind_item, net_d, net_g, net_s, w, l, ng, x, y_device)
+        height = max(height, ceiling - y_device)
+        x = right + (2.0 if kind == "c" else 0.8)
+    right_edge = x - (2.0 if kind == "c" else 0.8)
+    if kind == "c":
+        y = y_device + height + 1.0
+        continue
+
+    # tap along the top, wells over the row
+    y_tap = y_device + height + 0.4
+    tap(kind, x_start, right_edge, y_tap, index, bulk)
+    if kind == "p":
+        box("NWell", x_start - 0.8, y_device - 0.7, right_edge + 0.8, y_tap + 1.2)
+        box("pSD", x_start + 0.8, y_device - 0.4, right_edge, y_device + height - 0.3 - 0.32 + 0.4)
+    box("ThickGateOx", x_start - 0.9, y_device - 0.8, right_edge + 0.9, y_tap + 1.3)
+    y = y_tap + 1.2 + 0.7
+
+# spines: one per net that spans channels or leaves the generic rows
+span = {}
+for index, tracks in enumerate(channels):
+    for net in tracks:
+        span.setdefault(net, []).append(index)
+spine_nets = [net for net in sorted(span) if (len(span[net]) > 1 or net in PORTS) and net not in WIDE]
+spine_nets = ["VSS", "VDD"] + spine_nets + ["GN", "GP"]
+spine_x = {}
+x = row_right + 1.5
+for net in spine_nets:
+    width = WIDE.get(net, 0.4)
+    if net in QUIET:
+        x += 1.2
+    spine_x[net] = (x + width / 2, width)
+    x += width + (1.8 if net in QUIET else 0.6)
+leg_x = x + 2.0
+
+# tracks and drops
+for row, net, xc, yc in drops:
+    yt = channels[row][net]
+    box("Metal3", xc - 0.15, yt - 0.145, xc + 0.15, yc + 0.145)
+    square("Via2", xc, yt, VIA)
+for index, tracks in enumerate(channels):
+    for net, yt in tracks.items():
+        xs = [xc for row, n, xc, yc in drops if row == index and n == net]
+        if not xs:
+            continue
+        x1 = max(xs) + 0.3
+        if net in spine_x:
+            xc, width = spine_x[net]
+            x1 = xc + width / 2
+            count = max(1, int((width - 0.1) / 0.45))
+            for i in range(count):
+                square("Via2", xc + (i - (count - 1) / 2) * 0.45, yt, VIA)
+        box("Metal2", min(xs) - 0.3, yt - 0.15, x1, yt + 0.15)
+
+# output leg: units stacked to the right of the spines, PMOS above NMOS
+leg_pitch = 12.0
+units = {name: LEG[name][6] // LEG_UNIT_FINGERS[name] for name in LEG}
+widths = {name: LEG_UNIT_FINGERS[name] * (LEG[name][5] + 0.38) + 0.3 for name in LEG}
+width_p, width_n = widths["XMP"], widths["XMN"]
+y_leg = channels[LEG_ROW]["VSS"]
+x_n = leg_x + width_p - width_n
+gate_bars = {"GN": [], "GP": []}
+bus = {}
+y = y_leg
+for name in ("XMN", "XMP"):
+    kind, net_d, net_g, net_s, w, l, ng = LEG[name]
+    fingers = LEG_UNIT_FINGERS[name]
+    x0 = leg_x if name == "XMP" else x_n
+    width = widths[name]
+    half = x0 + width / 2
+    y_first = y
+    supply = stripes(x0, half - 0.4)
+    output = stripes(half + 0.4, x0 + width, from_right=True)
+    for unit in range(units[name]):
+        mos(None, kind, net_d, net_g, net_s, w / units[name], l, fingers, x0, y, strap=STRAP)
+        gate_bars[net_g].append((y + 10.0 + 0.3 + 0.16, x0))
+        tap(kind, x0, x0 + width, y + 11.0, None, net_s)
+        # supply straps under the left half, output under the right
+        for low, high, pieces in ((y + 0.05, y + 4.8, supply), (y + 5.2, y + 9.95, output)):
+            for left, right in pieces:
+                yv = low + 0.4
+                while yv + 0.4 <= high:
+                    xv = left + 0.5
+                    while xv + 0.5 <= right:
+                        square("Via2", xv, yv, VIA)
+                        xv += 1.0
+                    yv += 1.0
+        for left, right in supply:
+            xv = left + 0.6
+            while xv + 0.6 <= right:
+                via_stack(xv, y + 11.2, 1, 3)
+                xv += 1.0
+        y += leg_pitch
+    y_last = y - leg_pitch + 11.5
+    if name == "XMP":
+        box("NWell", x0 - 0.8, y_first - 0.7, x0 + width + 0.8, y_last + 0.8)
+    box("ThickGateOx", x0 - 0.9, y_first - 0.8, x0 + width + 0.9, y_last + 0.9)
+    bus[net_s] = (supply, y_first - 0.5, y_last + 0.5)
+    bus[name] = (output, y_first - 0.5, y_last + 0.5)
+    y += 3.0
+
+# leg buses on Metal3 and Metal4 stripes, the output in three pieces
+bus["OUT"] = (bus["XMN"][0], bus["XMN"][2], bus["XMP"][1])
+for name in LEG:
+    unit_ma = LEG_PEAK_MA / units[name]
+    assert STRAP * METAL_MA_PER_UM >= unit_ma / 2, "leg strap too narrow"
+    for pieces in (bus[name][0], bus[LEG[name][3]][0]):
+        assert 2 * METAL_MA_PER_UM * sum(b - a for a, b in pieces) >= LEG_PEAK_MA, "leg bus too narrow"
+for net, (pieces, y0, y1) in bus.items():
+    for x0, x1 in pieces:
+        box("Metal3", x0, y0, x1, y1)
+        box("Metal4", x0, y0, x1, y1)
+        yv = y0 + 1.0
+        while yv + 1.0 <= y1:
+            xv = x0 + 1.0
+            while xv + 1.0 <= x1:
+                square("Via3", xv, yv, VIA)
+                xv += 2.0
+            yv += 2.0
+    if net in ("VDD", "VSS", "OUT"):
+        x0, x1 = pieces[-1] if net == "OUT" else pieces[0]
+        box("Metal3.pin", x0, y1 - 2.0, x1, y1)
+        label("Metal3.text", net, (x0 + x1) / 2, y1 - 1.0)
+
+# leg gate bars run left to their spines
+track_ys = [yt for tracks in channels for yt in tracks.values()]
+for net, bars in gate_bars.items():
+    xc, width = spine_x[net]
+    for yb, xu in bars:
+        assert all(abs(yb - yt) > 0.6 for yt in track_ys), "gate bar pad on a track"
+        box("Metal1", xc - width / 2, yb - 0.13, xu + 0.5, yb + 0.13)
+        box("Metal2", xc - width / 2, yb - 0.15, xc + width / 2, yb + 0.15)
+        count = int((width - 0.1) / 0.45)
+        for i in range(count):
+            xv = xc + (i - (count - 1) / 2) * 0.45
+            square("Via1", xv, yb, VIA)
+            square("Via2", xv, yb, VIA)
+
+# supply jumpers on Metal4 into the leg buses, then the spines
+jumpers = {}
+for net in ("VDD", "VSS"):
+    xc, width = spine_x[net]
+    pieces, y0, y1 = bus[net]
+    yj = y0 + 6.0
+    jumpers[net] = [yj]
+    box("Metal4", xc - width / 2, yj - 1.0, pieces[-1][1], yj + 1.0)
+    for i in range(3):
+        square("Via3", xc, yj - 0.6 + i * 0.6, VIA)
+for net, (xc, width) in spine_x.items():
+    ys = [tracks[net] for tracks in channels if net in tracks]
+    ys += [yb for yb, xu in gate_bars.get(net, [])] + jumpers.get(net, [])
+    box("Metal3", xc - width / 2, min(ys) - 1.0, xc + width / 2, max(ys) + 1.0)
+
+# port labels on the spines
+for net in PORTS:
+    xc, width = spine_x[net]
+    ys = [tracks[net] for tracks in channels if net in tracks]
+    box("Metal3.pin", xc - width / 2, min(ys) - 0.3, xc + width / 2, min(ys) + 0.3)
+    label("Metal3.text", net, xc, min(ys))
+
+os.makedirs("build/core", exist_ok=True)
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write("build/core/core.gds", options)
