@@ -31,8 +31,12 @@ venv: .venv/stamp
 include rtl/cal_ctrl.mk
 include layout/core.mk
 
+# signoff extract hands back a configured extracted view instead of extracting, so it runs on
+# a copy of the configuration without one
 build/extracted/core.spice: build/core/core.gds signoff/core.toml $(wildcard cells/*.spice)
-	signoff extract signoff/core.toml core
+	mkdir -p build/extracted
+	sed '/^extracted = /d' signoff/core.toml > build/extracted/core_magic.toml
+	signoff extract build/extracted/core_magic.toml core
 
 build/extracted/core_fingers.spice: build/extracted/core.spice backphasedriver/fingers.py | venv
 	$(PY) -m backphasedriver.fingers $< $@

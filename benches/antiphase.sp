@@ -10,7 +10,7 @@ Vinn inn vcm pulse(0 -0.3 12u 10n 10n 1.657u 3.333u 10)
 
 .control
 save v(vdd) v(vcm) i(vvdd) i(vvcm) v(outp) v(outn) v(la) v(lm) v(lb)
-tran 20n 120u
+tran 10n 120u
 rusage trantime traniter tranpoints
 write antiphase.raw v(vdd) v(vcm) i(vvdd) i(vvcm) v(outp) v(outn) v(la) v(lm) v(lb)
 .endc

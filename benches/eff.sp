@@ -9,7 +9,7 @@ Vinn inn vcm pwl(0 0 10u {-vdd/8})
 
 .control
 save v(vdd) v(vcm) i(vvdd) i(vvcm) v(outp) v(outn) v(la) v(lm) v(lb) v(xdut.xp.xc.gp) v(xdut.xp.xc.gn) v(xdut.xn.xc.gp) v(xdut.xn.xc.gn)
-tran 20n 170u
+tran 10n 170u
 rusage trantime traniter tranpoints
 let gpp = v(xdut.xp.xc.gp)
 let gnp = v(xdut.xp.xc.gn)

@@ -5,11 +5,11 @@ mc: whole driver at the typical code, idle, one mismatch sample
 Vinp inp vcm 0
 Vinn inn vcm 0
 
-* the loop settles with a time constant of 7 to 9 us after its start (within 0.1 % by 85 to
-* 122 us), so the run ends ten slow periods after that
+* the loop settles with a time constant of 7 to 9 us after its start, so only edges after 120 us
+* are judged and the run ends ten slow periods later
 .control
 save v(vdd) v(vcm) i(vvdd) i(vvcm) v(outp) v(outn) v(la) v(lm) v(lb)
-tran 20n 170u
+tran 10n 170u
 rusage trantime traniter tranpoints
 write mc.raw v(vdd) v(vcm) i(vvdd) i(vvcm) v(outp) v(outn) v(la) v(lm) v(lb)
 .endc

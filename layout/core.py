@@ -96,17 +96,32 @@ CAPS = {
 
 DEVICES = dict(DRIVER, **COMPARATOR)
 
-# rows from the bottom: (type, bulk, items), each ending at the spines; the comparator sits
-# farthest from the leg, and the sense chains next to the spines keep their tracks short
-ROWS = [
-    ("n", "VSS", ["DUMN", "XD1H", "XX1L", "XX1H", "XD1L", "DUMN", "XD2H", "XX2L", "XX2H", "XD2L",
-                  "DUMN", "XD3H", "XX3L", "XX3H", "XD3L", "DUMN",
-                  "XBN", "XSN", "XCN", "XOH", "XOL", "XSWN", "XI1N", "XI3N", "XI4N"]),
+# comparator: one row under the gate driver with a channel of its own above it, segments in
+# signal order; SPINES is the gap where the supply and CMP spines come down to that channel
+COMPARATOR_ROW = [
+    ("p", "VDD", ["XT1"]),
     ("p", "S1", ["DUMP1", "XP1H", "XP1L", "XP1L", "XP1H", "DUMP1"]),
+    ("n", "VSS", ["DUMN", "XD1H", "XX1L", "XX1H", "XD1L", "DUMN"]),
     ("p", "S2", ["DUMP2", "XP2H", "XP2L", "XP2L", "XP2H", "DUMP2"]),
+    ("p", "VDD", ["XT2"]),
+    ("n", "VSS", ["DUMN", "XD2H", "XX2L", "XX2H", "XD2L", "DUMN"]),
+    "SPINES",
     ("p", "S3", ["DUMP3", "XP3H", "XP3L", "XP3L", "XP3H", "DUMP3"]),
-    ("p", "VDD", ["XMB", "XT1", "XT2", "XT3", "XBP", "XSP", "XPD", "XPO",
-                  "XSWP", "XCP", "XI1P", "XI3P", "XI4P"]),
+    ("p", "VDD", ["XT3"]),
+    ("n", "VSS", ["DUMN", "XD3H", "XX3L", "XX3H", "XD3L", "DUMN", "XOH", "XOL"]),
+    ("p", "VDD", ["XPD", "XPO", "XI1P"]),
+    ("n", "VSS", ["XI1N", "XBN", "XSN", "XI4N", "XI3N", "XCN", "XSWN"]),
+    ("p", "VDD", ["XSWP", "XCP", "XI3P", "XI4P", "XSP", "XMB", "XBP"]),
+]
+COMPARATOR_PINS = ["VINT", "VCM", "IB"]
+
+# nodes slewed by a bias current take the lowest tracks: at tt each femtofarad on O3 adds about
+# 0.33 ns of comparator delay, on P0 or O1 about 0.13 ns, on the gain stages' outputs 0.02 ns
+SLEWED = ["O3", "P0", "O1"]
+
+# gate driver rows above it: (type, bulk, items), each ending at the spines; the sense chains
+# next to the spines keep their tracks short
+ROWS = [
     ("n", "VSS", ["XNA1", "XNA2", "XNB1", "XNB2", "XA1N", "XB1N",
                   "XS3N", "XT3N", "XS2N", "XT2N", "XS1N", "XT1N"]),
     ("c", None, ["XCS1", "XCT1"]),
@@ -115,12 +130,16 @@ ROWS = [
     ("n", "VSS", ["XB2N", "XA2N"]),
     ("p", "VDD", ["XB2P", "XA2P"]),
 ]
-LEG_ROW = 8
+LEG_ROW = 3
 
 # supply and gate nets that reach the leg get wide spines; the weak sense nodes get room
 WIDE = {"VDD": 1.6, "VSS": 1.6, "GP": 1.6, "GN": 1.6}
 QUIET = {"SN1", "SN2", "NGN", "TP1", "TP2", "NGP"}
-PORTS = ["VINT", "VCM", "CMP", "IB"]
+
+# the sense MIMs count on about 30 fF of wiring on SN1 and TP1, which the spacer before
+# their spines makes up
+SENSE_SPACER = 12.0
+SPINE_PORTS = ["CMP"]
 
 # the kit's DC current density (technology LEF): Metal1 1 mA/um, Metal2 to Metal5 2 mA/um,
 # Via1 to Via4 0.4 mA a cut. The leg is sized for its 60 mA peak as if it were DC: a strap
@@ -138,6 +157,11 @@ LAYERS = {
 }
 VIA = 0.19
 TRACK = 0.6
+
+# comparator nodes are a few femtofarads: wide track pitch and drop spacing cut the side
+# coupling, which is most of their wiring
+COMPARATOR_TRACK = 1.5
+DROP_SPACING = 0.9
 GRID = 0.005
 
 layout = db.Layout()
@@ -180,14 +204,14 @@ def label(name, text, x, y):
 drops = []
 
 
-def mos(row, kind, net_d, net_g, net_s, w, l, ng, x0, y0, strap=None):
+def mos(row, kind, net_d, net_g, net_s, w, l, ng, x0, y0, strap=None, compact=False, spacing=0.6):
     """Draw one multi-finger device with its straps; returns its right edge and top."""
     pcell("pmosHV" if kind == "p" else "nmosHV", x0, y0, w="%gu" % w, l="%gu" % l, ng=ng)
     finger = w / ng
     pitch = l + 0.38
     width = ng * pitch + 0.3
-    right = x0 + max(width, 1.8)
-    height = strap or min(max((finger - 0.4) / 2, 0.3), STRAP)
+    right = x0 + max(width, 0.6 + 2 * spacing)
+    height = min(max((finger - 0.4) / 2, 0.3), strap or STRAP)
     straps = {"S": (y0 + 0.05, y0 + 0.05 + height), "D": (y0 + finger - 0.05 - height, y0 + finger - 0.05)}
     if finger < 1.0:
         # no room for two straps on the fingers: the source strap goes below them
@@ -211,21 +235,24 @@ def mos(row, kind, net_d, net_g, net_s, w, l, ng, x0, y0, strap=None):
         box("GatPoly", gx, y0 + finger, gx + l, top_bar)
         square("Cont", gx + l / 2, top_bar + 0.16, 0.16)
     box("GatPoly", x0 + 0.34, top_bar, x0 + 0.34 + (ng - 1) * pitch + l, top_bar + 0.32)
-    box("Metal1", x0, top_bar + 0.03, right, top_bar + 0.29)
+    bar = max(x0 + 0.34 + (ng - 1) * pitch + l, x0 + 0.6) if compact else right
+    box("Metal1", x0, top_bar + 0.03, bar, top_bar + 0.29)
 
     # drops: gate, source, drain, repeated along wide devices
     x = x0 + 0.3
-    while row is not None and x + 1.35 <= right:
+    while row is not None and x + 2 * spacing + 0.15 <= right:
         gy = top_bar + 0.16
         square("Via1", x, gy, VIA)
         box("Metal2", x - 0.25, gy - 0.15, x + 0.25, gy + 0.15)
         square("Via2", x, gy, VIA)
         drops.append((row, net_g, x, gy))
-        for net, xs, key in ((net_s, x + 0.6, "S"), (net_d, x + 1.2, "D")):
+        for net, xs, key in ((net_s, x + spacing, "S"), (net_d, x + 2 * spacing, "D")):
             low, high = straps[key]
             square("Via2", xs, (low + high) / 2, VIA)
             drops.append((row, net, xs, (low + high) / 2))
-        x += 1.8
+        if compact:
+            break
+        x += 3 * spacing
     return right, top_bar + 0.32
 
 
@@ -272,16 +299,16 @@ def stripes(left, right, from_right=False):
     return pieces
 
 
-def item_width(kind, item):
+def item_width(kind, item, spacing=0.6):
     if kind == "c":
         return CAPS[item][2] + 2.73
     w, l, ng = DEVICES[item][4:]
-    return max(ng * (l + 0.38) + 0.3, 1.8)
+    return max(ng * (l + 0.38) + 0.3, 0.6 + 2 * spacing)
 
 
-def row_width(kind, items):
+def row_width(kind, items, spacing=0.6):
     gap = 2.0 if kind == "c" else 0.8
-    return sum(item_width(kind, item) for item in items) + gap * (len(items) - 1) + 1.0
+    return sum(item_width(kind, item, spacing) for item in items) + gap * (len(items) - 1) + 1.0
 
 
 def row_nets(kind, bulk, items):
@@ -294,10 +321,129 @@ def row_nets(kind, bulk, items):
     return sorted(nets)
 
 
+def segment_gap(kind, previous):
+    # wells of different nets need 1.8 um of pwell between them
+    return 3.6 if kind == previous == "p" else 1.8
 
-# generic rows, right-aligned
+
+def pack(segments, x):
+    placed = []
+    for index, (kind, bulk, items) in enumerate(segments):
+        if index:
+            x += segment_gap(kind, segments[index - 1][0])
+        placed.append((kind, bulk, items, x))
+        x += row_width(kind, items, DROP_SPACING)
+    return placed, x
+
+
+# spines: one per net that spans rows or leaves the driver rows
 row_right = max(row_width(kind, items) for kind, bulk, items in ROWS)
-y = 0.0
+span = {}
+for index, (kind, bulk, items) in enumerate(ROWS):
+    for net in row_nets(kind, bulk, items):
+        span.setdefault(net, []).append(index)
+spine_nets = [net for net in sorted(span) if (len(span[net]) > 1 or net in SPINE_PORTS)
+              and net not in WIDE and net not in ("VSS", "VDD", "CMP")]
+spine_nets = ["VSS", "VDD", "CMP"] + spine_nets + ["GN", "GP"]
+spine_x = {}
+x = row_right + 1.5
+for net in spine_nets:
+    width = WIDE.get(net, 0.4)
+    if net in QUIET:
+        x += 1.2
+    if net == "SN1":
+        x += SENSE_SPACER
+    spine_x[net] = (x + width / 2, width)
+    x += width + (1.8 if net in QUIET else 0.6)
+leg_x = x + 2.0
+
+# comparator row, packed out from the gap under the first three spines
+marker = COMPARATOR_ROW.index("SPINES")
+left, gap_left = pack(COMPARATOR_ROW[:marker], 0.0)
+left = [(kind, bulk, items, x - gap_left + row_right + 0.5) for kind, bulk, items, x in left]
+right, _ = pack(COMPARATOR_ROW[marker + 1:], spine_x["CMP"][0] + spine_x["CMP"][1] / 2 + 0.8)
+segments = left + right
+
+# devices hang from a common top edge, so gates and drains sit next to the channel
+y_device = 1.0
+height = max(DEVICES[item][4] / DEVICES[item][6] + 0.62
+             for segment in segments for item in segment[2])
+local = []
+for kind, bulk, items, x_start in segments:
+    first = len(drops)
+    x = x_start + 1.0
+    for item in items:
+        kind_item, net_d, net_g, net_s, w, l, ng = DEVICES[item]
+        y0 = y_device + height - (w / ng + 0.62)
+        right_edge, ceiling = mos("comparator", kind_item, net_d, net_g, net_s, w, l, ng, x, y0,
+                                  strap=0.5, compact=True, spacing=DROP_SPACING)
+        x = right_edge + 0.8
+    local += [drop for drop in drops[first:] if drop[1] == bulk]
+    drops[first:] = [drop for drop in drops[first:] if drop[1] != bulk]
+
+# taps along the top, a well for each pmos segment
+y_tap = y_device + height + 0.4
+for kind, bulk, items, x_start in segments:
+    right_edge = x_start + row_width(kind, items, DROP_SPACING)
+    tap(kind, x_start, right_edge, y_tap, "comparator", bulk)
+    if kind == "p":
+        box("NWell", x_start - 0.8, y_device - 0.7, right_edge + 0.8, y_tap + 1.2)
+        box("pSD", x_start + 0.8, y_device - 0.4, right_edge, y_device + height - 0.3 - 0.32 + 0.4)
+for group in (left, right):
+    x0 = group[0][3]
+    x1 = group[-1][3] + row_width(group[-1][0], group[-1][2], DROP_SPACING)
+    box("ThickGateOx", x0 - 0.9, y_device - 0.8, x1 + 0.9, y_tap + 1.3)
+
+# terminals on their segment's bulk net land on its tap instead of a track
+for _, net, xc, yc in local:
+    box("Metal3", xc - 0.15, yc - 0.145, xc + 0.15, y_tap + 0.345)
+    box("Metal2", xc - 0.25, y_tap + 0.05, xc + 0.25, y_tap + 0.35)
+    square("Via1", xc, y_tap + 0.2, VIA)
+    square("Via2", xc, y_tap + 0.2, VIA)
+
+# comparator channel: slewed nodes, then the shortest nets, take the lowest free track
+comparator_drops = [drop for drop in drops if drop[0] == "comparator"]
+drops.clear()
+pin_x = segments[0][3] - 1.5
+extent = {}
+for _, net, xc, yc in comparator_drops:
+    low, high = extent.get(net, (xc, xc))
+    extent[net] = (min(low, xc), max(high, xc))
+for net in ("VSS", "VDD", "CMP"):
+    xc, width = spine_x[net]
+    low, high = extent[net]
+    extent[net] = (min(low, xc), max(high, xc))
+for net in COMPARATOR_PINS:
+    extent[net] = (pin_x, extent[net][1])
+track_spans = []
+comparator_tracks = {}
+order = sorted(extent, key=lambda net: (net not in SLEWED, extent[net][1] - extent[net][0]))
+for net in order:
+    low, high = extent[net]
+    i = 0
+    while i < len(track_spans) and any(low < end + 0.9 and start < high + 0.9
+                                       for start, end in track_spans[i]):
+        i += 1
+    if i == len(track_spans):
+        track_spans.append([])
+    track_spans[i].append((low, high))
+    comparator_tracks[net] = y_tap + 0.9 + i * COMPARATOR_TRACK
+for _, net, xc, yc in comparator_drops:
+    yt = comparator_tracks[net]
+    box("Metal3", xc - 0.15, yc - 0.145, xc + 0.15, yt + 0.145)
+    square("Via2", xc, yt, VIA)
+for net, yt in comparator_tracks.items():
+    low, high = extent[net]
+    box("Metal2", low - 0.3, yt - 0.15, high + 0.3, yt + 0.15)
+for net in COMPARATOR_PINS:
+    yt = comparator_tracks[net]
+    square("Via2", pin_x, yt, VIA)
+    box("Metal3", pin_x - 0.3, yt - 0.15, pin_x + 0.3, yt + 0.15)
+    box("Metal3.pin", pin_x - 0.3, yt - 0.15, pin_x + 0.3, yt + 0.15)
+    label("Metal3.text", net, pin_x, yt)
+
+# driver rows, right-aligned, above the comparator channel
+y = y_tap + 0.9 + len(track_spans) * COMPARATOR_TRACK + 1.5
 channels = []
 for index, (kind, bulk, items) in enumerate(ROWS):
     x_start = row_right - row_width(kind, items)
@@ -312,12 +458,12 @@ for index, (kind, bulk, items) in enumerate(ROWS):
     height = 0.0
     for item in items:
         if kind == "c":
-            right, ceiling = cap(index, *CAPS[item], x, y_device)
+            right_edge, ceiling = cap(index, *CAPS[item], x, y_device)
         else:
             kind_item, net_d, net_g, net_s, w, l, ng = DEVICES[item]
-            right, ceiling = mos(index, kind_item, net_d, net_g, net_s, w, l, ng, x, y_device)
+            right_edge, ceiling = mos(index, kind_item, net_d, net_g, net_s, w, l, ng, x, y_device)
         height = max(height, ceiling - y_device)
-        x = right + (2.0 if kind == "c" else 0.8)
+        x = right_edge + (2.0 if kind == "c" else 0.8)
     right_edge = x - (2.0 if kind == "c" else 0.8)
     if kind == "c":
         y = y_device + height + 1.0
@@ -332,30 +478,21 @@ for index, (kind, bulk, items) in enumerate(ROWS):
     box("ThickGateOx", x_start - 0.9, y_device - 0.8, right_edge + 0.9, y_tap + 1.3)
     y = y_tap + 1.2 + 0.7
 
-# spines: one per net that spans channels or leaves the generic rows
-span = {}
-for index, tracks in enumerate(channels):
-    for net in tracks:
-        span.setdefault(net, []).append(index)
-spine_nets = [net for net in sorted(span) if (len(span[net]) > 1 or net in PORTS) and net not in WIDE]
-spine_nets = ["VSS", "VDD"] + spine_nets + ["GN", "GP"]
-spine_x = {}
-x = row_right + 1.5
-for net in spine_nets:
-    width = WIDE.get(net, 0.4)
-    if net in QUIET:
-        x += 1.2
-    spine_x[net] = (x + width / 2, width)
-    x += width + (1.8 if net in QUIET else 0.6)
-leg_x = x + 2.0
-
 # tracks and drops
 for row, net, xc, yc in drops:
     yt = channels[row][net]
     box("Metal3", xc - 0.15, yt - 0.145, xc + 0.15, yc + 0.145)
     square("Via2", xc, yt, VIA)
-for index, tracks in enumerate(channels):
+tracks_by_channel = channels + [comparator_tracks]
+for index, tracks in enumerate(tracks_by_channel):
     for net, yt in tracks.items():
+        if net in spine_x:
+            xc, width = spine_x[net]
+            count = max(1, int((width - 0.1) / 0.45))
+            for i in range(count):
+                square("Via2", xc + (i - (count - 1) / 2) * 0.45, yt, VIA)
+        if index == len(channels):
+            continue
         xs = [xc for row, n, xc, yc in drops if row == index and n == net]
         if not xs:
             continue
@@ -363,9 +500,6 @@ for index, tracks in enumerate(channels):
         if net in spine_x:
             xc, width = spine_x[net]
             x1 = xc + width / 2
-            count = max(1, int((width - 0.1) / 0.45))
-            for i in range(count):
-                square("Via2", xc + (i - (count - 1) / 2) * 0.45, yt, VIA)
         box("Metal2", min(xs) - 0.3, yt - 0.15, x1, yt + 0.15)
 
 # output leg: units stacked to the right of the spines, PMOS above NMOS
@@ -463,14 +597,14 @@ for net in ("VDD", "VSS"):
     for i in range(3):
         square("Via3", xc, yj - 0.6 + i * 0.6, VIA)
 for net, (xc, width) in spine_x.items():
-    ys = [tracks[net] for tracks in channels if net in tracks]
+    ys = [tracks[net] for tracks in tracks_by_channel if net in tracks]
     ys += [yb for yb, xu in gate_bars.get(net, [])] + jumpers.get(net, [])
     box("Metal3", xc - width / 2, min(ys) - 1.0, xc + width / 2, max(ys) + 1.0)
 
 # port labels on the spines
-for net in PORTS:
+for net in SPINE_PORTS:
     xc, width = spine_x[net]
-    ys = [tracks[net] for tracks in channels if net in tracks]
+    ys = [tracks[net] for tracks in tracks_by_channel if net in tracks]
     box("Metal3.pin", xc - width / 2, min(ys) - 0.3, xc + width / 2, min(ys) + 0.3)
     label("Metal3.text", net, xc, min(ys))
 

@@ -31,6 +31,7 @@
   that may fail.
 - Save only the vectors needed (`save` in .control). `set num_threads=1` comes from signoff.
 - Options that helped on SG13G2 transients: `.option method=gear reltol=1e-4`.
-- Whole-driver transients run as `tran 20n STOP`. TSTEP caps the internal step, so `tran 2n` never
-  steps more than 2 ns; with 20 ns truncation error sets the step between edges. Caps of 50 ns
-  and 100 ns stopped with 'timestep too small' on the bias and integrator nodes.
+- Whole-driver transients run as `tran 10n STOP` with itl4 = 100 in the configuration's options.
+  TSTEP caps the internal step, so `tran 2n` never steps more than 2 ns; at 10 ns truncation error
+  sets the step at the edges, which take most of the time points. 20 ns stopped with 'timestep too
+  small' on mismatch samples at slow_cold, 50 and 100 ns on nominal runs at tt.

@@ -64,3 +64,63 @@ its edge times back.
   the slope falls with Cfb). The plan's relation T^2 ~ 48 tau td still sized C0 to within a few % at tt.
   Cause of the steep slope not yet taken apart; the model (issue 3) must carry a slope-dependent delay
   to meet the model_fsw row.
+
+## Run time and convergence of the whole-driver transients (mc, eff, antiphase; signoff sim, 2026-12-22)
+- cal took 13.0 min, an mc sample 4.7 min and eff 4.6 min at one thread. Cause: `tran 2n` caps the
+  internal step at TSTEP, so every run took at least one step each 2 ns whatever the truncation
+  error allowed. Fix: `tran 20n STOP`. mc at tt over 80 us took 1 min 14 s against 3 min 3 s with
+  2 ns (run here one after the other, same cells), and fsw read 302.0 against 301.5 kHz on a window
+  that had not settled.
+- With the step cap at 50 ns and 100 ns, mc at tt stopped with 'timestep too small' at 16.5 us on
+  node ibias. Cause: the bench fed IBIAS from an ideal current source into the bias diode's gate
+  node alone. Fix: 2 pF of pin and wiring capacitance at IBIAS in the harness. The same runs then
+  stopped at 25 us on the integrator's probe branch and at 51 us on OUTP; 20 ns ran.
+- At 20 ns, mc at slow_cold stopped with 'timestep too small' at 73 us (OUTP); 15 ns and 10 ns stopped
+  at 53 us and 70 us. Cause: the transient allows ten Newton iterations a time point (itl4) before it
+  cuts the step, too few at the body-diode edges of the idle legs at -20 C. Fix: itl4 = 100 in the
+  configuration's [spice] options; slow_cold then ran to 200 us at 20 ns.
+- mc read fsw before the loop had settled. The loop's first edges come at about 22 us (tt) to 26 us
+  (slow_hot); the period then settles with a time constant of about 7.5 us at tt and 9 us at
+  slow_hot (period error per 10 us window +9.7, +2.5, +0.65, +0.17, +0.05 % at tt from 45 us), within
+  0.1 % by 85 us at tt and 122 us at slow_hot (code 6, no mismatch, 200 us runs). Fix: mc and eff run
+  to 170 us and judge only edges after 120 us, which leaves the final ten periods of a 230 kHz loop
+  inside the settled part; a run with fewer periods there fails.
+
+## Device voltage at the output (eff at tt, 2026-12-22)
+- vmax_v reads 4.71 V at tt (VDD + 1.41 V). Traced on eff.raw: the term is the Vds of the leg device
+  that is off while the load current commutates into the other device's body diode, PMOS at the
+  falling edge of OUTP (OUTP at -1.19 V) and NMOS at the rising edge of OUTN (4.56 V), and 4.71 V
+  itself comes from a start-up edge at 25 us. In dead time the output sits at one diode drop,
+  -0.80 V, for the whole dead time; the excess beyond that lasts 0.5 to 1 ns at each commutated
+  edge (0.2 to 0.4 ns per us of run beyond 0.8 V) and peaks as the output slews at about 9 V/ns.
+  A first guess, the charge of the turning-off PMOS, was wrong: with the last inverters of the
+  turn-off edges at a third of their width, vmax rose to 4.99 V. The cause is not found yet, so the
+  device-voltage item stays on the pending list with its figure.
+
+## Core layout (layout/core.py; signoff run signoff/core.toml, 2026-12-22)
+- DRC NW.e1: the n-well must enclose a well tap by 0.62 um inside thick oxide. Fix: 0.8 um.
+- DRC Slt.c on Metal3 and Metal4: a 35 um leg bus breaks the 30 um no-slit width. Fix: buses split
+  into stripes of at most 10 um with 0.8 um gaps.
+- DRC TM1.b: the MIM top-plate pads stood 1.64 um apart. Fix: 2 um between the caps.
+- Extracted dead time 8.5 / 6.5 ns at tt against 4.3 / 3.8 ns on the schematic. Cause: the sense
+  nodes SN1 and TP1 carried 67 and 73 fF of wiring beside the SN2 and TP2 tracks (the 1.2 pF added
+  on GP moved it by only 0.04 ns). Fix: the sense chains placed at the spines with spare tracks
+  (31 and 30 fF), and their MIMs shrunk from 6 x 6 and 8 x 8 um to 2.5 x 2.5 and 6 x 6 um. The
+  extracted dead time is 2.63 to 7.11 ns over the corners; a schematic-only run now reads short
+  (1.59 ns at fast_cold), since the figure holds only with the drawn wiring.
+- Whole-driver runs on the extracted core: Magic writes each finger as a device of its own, 1,394
+  devices a core, and a short bench on one extracted core took 8 min 45 s. Fix: the extracted
+  fingers that share model, length, gate, bulk and both diffusion nets are merged into one device
+  with ng fingers (backphasedriver.fingers, 74 devices), and signoff simulates that netlist
+  (`extracted` in both configurations; signoff's LVS matches it against the schematic).
+- On the extracted core the comparator's delay at tt was 68.1 ns rising and 56.8 ns falling against
+  23.7 and 23.3 ns on the schematic, and the whole driver idled near 197 kHz. Cause: every internal
+  node of the comparator carried 35 to 70 fF of wiring from the block's shared Metal2 tracks, while
+  its gain stages are sized for node time constants near 1 ns.
+- Two mismatch samples of mc at slow_cold at 20 ns both stopped with 'timestep too small' at 95 us
+  (node ibias), although the nominal runs at every corner had passed. At 10 ns and 5 ns both samples
+  ran (2 samples each, the same cells): fsw 285.42 and 284.36 kHz at 10 ns against 285.52 and
+  284.42 kHz at 5 ns, offset 9.203 and 7.484 mV against 9.183 and 7.512 mV, gap under 0.006 %
+  in all four. The whole-driver benches step at 10 ns. The edges take most of the time points, so
+  10 ns costs little more than 20 ns; at tt, 20 ns and 2 ns on the same cells gave 342.39 and
+  342.47 kHz, 0.5638 and 0.5640 mA, in 5.3 and 10.6 min with the machine loaded.
