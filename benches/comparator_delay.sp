@@ -1,14 +1,11 @@
 comparator_delay: comparator delay on the idle VINT ramp, supply current, input capacitance
-* Budget: delay <= 28 ns at tt (VINT = VCM crossing to CMP = VDD/2, both edges), 80 uA at tt,
-* input capacitance < 100 fF. VINT is a triangle of +/-0.4 V about VCM at {slope} V/us after the
-* supply ramp (slope = 0.25, 0.5 or 1 with --param slope=...). CMP drives the gate driver itself
-* (its outputs into the leg gate capacitance, on its own supply VDDG) plus 20 fF for the level shifter.
-* IB: 5 uA sunk out of IB, following the ramp. Delays are means over two rising and two falling
-* edges; a measure that fails leaves its delay at 1e9 ns. idd_ua: VDD of the comparator alone
-* (IB's 5 uA included), over two whole periods. cin_ff: VINT source current over the rising ramp.
+* VINT is a triangle of +/-0.4 V about VCM after the supply ramp. The idle ramp at the comparator is
+* 0.14 to 0.24 V/us over the corners, so slope = 0.2 by default; slope = 0.1 and 0.4 show its spread.
+* CMP drives the gate driver on its own supply, loaded as in the leg, plus 20 fF for the level shifter.
+* A measure that fails leaves its delay at 1e9 ns.
 .include ../cells/comparator.spice
 .include ../cells/gate_driver.spice
-.param vdd=3.3 slope=0.5
+.param vdd=3.3 slope=0.2
 .param thalf={0.8/slope*1u}
 .param t0=12u
 .csparam thalf={thalf}
@@ -30,7 +27,7 @@ CGP gp 0 16p
 CGN gn 0 5.5p
 .control
 save v(vint) v(vcm) v(cmp) i(vdd) i(vtri)
-tran 0.2n $&tstop 0 1n
+tran 10n $&tstop
 let half = vdd/2
 let vdiff = v(vint) - v(vcm)
 let sumr = 0

@@ -6,7 +6,7 @@ Vcm vcm 0 {vdd/2}
 
 * closed loop: the integrator as in the driver; Lfb gives the DC operating point only
 Vin vin vcm dc 0 ac 0
-X1 vin x vint vcm ib1 vdd1 0 integrator
+X1 vin x vint vcm 0 ib1 vdd1 0 integrator
 Vdd1 vdd vdd1 0
 Iib1 ib1 0 5u
 RfbB x vcm 100k
@@ -15,7 +15,7 @@ Lfb vint x 1e12
 Iinj 0 vint dc 0 ac 0
 
 * open loop at DC: X driven through 1 F, DC bias through 1e12 H
-X2 vcm x2 vint2 vcm ib2 vdd 0 integrator
+X2 vcm x2 vint2 vcm 0 ib2 vdd 0 integrator
 Iib2 ib2 0 5u
 RfbB2 x2 vcm 100k
 Cload2 vint2 0 100f

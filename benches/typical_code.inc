@@ -1,3 +1,2 @@
-* The committed typical calibration code: the code that the cal bench chooses at tt. The mc and eff
-* benches include it, so they run with the bank where typical calibration leaves it.
-.param code=5
+* typical calibration code: the code that the cal bench chooses at tt, shared by the mc and eff benches
+.param code=7

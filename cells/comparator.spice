@@ -1,44 +1,65 @@
-* comparator: continuous-time comparator of one polarity, no hysteresis.
-* CMP is high while VINT > VCM, rail to rail. A PMOS-input symmetric OTA with a cascoded push-pull
-* output node O1, then two inverters. O1 rests at a rail between crossings. After a crossing the
-* output current 2 gm1 (VINT - VCM) grows linearly with the ramp S and integrates on C1, so
-* O1 reaches the inverter trip (about VDD/2 away) after td = sqrt(2 C1 Vtrip / (2 gm1 S)).
-* The cascodes make O1's time constant (microseconds) far longer than td, so td is set by gm1
-* (the bias current through the weakly inverted pair) and C1 (a MIM cap plus device capacitance),
-* not by output conductance or inverter speed; the square root halves their spread.
-* Budget (architecture.md, comparator row): delay <= 28 ns at tt on the idle ramp (0.5 V/us),
-* delay spread within -20% / +25% of tt over corners, rail-to-rail CMP, 80 uA at tt,
-* input capacitance under 100 fF. Bench: benches/comparator_delay.sp (and benches/core_delay.sp).
-* IB: the bias block sinks 5 uA out of IB; XMB is the diode it flows through.
+* comparator: continuous-time comparator of one polarity, no hysteresis; CMP is high while VINT > VCM.
+* Three low-swing gain stages find the crossing within a few ns, then a current-starved stage sets
+* most of the delay from the bias current, so the delay follows neither the ramp slope nor the
+* passive corner. Budget: delay <= 28 ns at tt on the idle ramp, 80 uA. Bench: comparator_delay.
+* Junction areas come from the kit's own defaults (as = 0 computes ad, as, pd, ps from w and ng).
 .subckt comparator VINT VCM CMP IB VDD VSS
-* bias: 5 uA diode, tail, cascode gate voltages
-XMB IB IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1          ; diode for the 5 uA of IB; L = 2u: mirror accuracy
-XMT S IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=4       ; tail 20 uA (4 x IB): sets gm1 and so the delay
-XMBC VCN IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1        ; 5 uA into the NMOS cascode bias diode
-XBN1 VCN VCN VSS VSS sg13_hv_nmos w=1u l=6u ng=1       ; W/L = 1/6: VCN about 1.4 V, mirror Vds about 0.5 V
-XBN2 VCP VCN VSS VSS sg13_hv_nmos w=1u l=6u ng=1       ; 5 uA out of the PMOS cascode bias diode
-XBP1 VCP VCP VDD VDD sg13_hv_pmos w=1u l=3u ng=1       ; W/L = 1/3: VCP about VDD - 1.7 V, mirror Vsd about 0.7 V
-* input pair, bodies on the common source (own n-well): no body effect at VCM = 1.35 V (2.7 V)
-XM1 D1 VCM S S sg13_hv_pmos w=40u l=1u ng=8            ; W/L = 40 at 10 uA: weak inversion, gm ~ Id/(n UT)
-XM2 D2 VINT S S sg13_hv_pmos w=40u l=1u ng=8           ; matched to XM1 (separate instance); Cin < 100 fF
-* pair loads and output mirrors (gain 2 to O1), all wide-swing cascoded: every mirror device
-* sits at the same Vds (set by VCN or VCP), so the mirrors add no systematic offset
-XM3 N3 D1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1          ; load of XM1; L = 1u: matched mirror, pole far above 1/td
-XM3C D1 VCN N3 VSS sg13_hv_nmos w=2u l=0.5u ng=1       ; cascode: XM3 Vds equal to XM5's
-XM4 N4 D2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1          ; load of XM2
-XM4C D2 VCN N4 VSS sg13_hv_nmos w=2u l=0.5u ng=1
-XM5 N5 D1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=2      ; 2 x XM1 current into the PMOS mirror
-XM5C D5 VCN N5 VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=2
-XM7 P7 D5 VDD VDD sg13_hv_pmos w=4u l=1u ng=1          ; upper mirror input (gate on the cascode's drain)
-XM7C D5 VCP P7 VDD sg13_hv_pmos w=4u l=0.5u ng=1
-XM8 P8 D5 VDD VDD sg13_hv_pmos w=4u l=1u ng=1          ; sources 2 x I(XM1) towards O1
-XM8C O1 VCP P8 VDD sg13_hv_pmos w=4u l=0.5u ng=1       ; PMOS cascode: output resistance, O1 time constant >> td
-XM6 N6 D2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=2      ; sinks 2 x I(XM2) from O1
-XM6C O1 VCN N6 VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=2   ; NMOS cascode
-XC1 O1 VSS cap_cmim w=3u l=3u                          ; C1 = 14 fF plus device caps: sets td with gm1; MIM +/-10%
-* rail-to-rail buffer; O1 slews fast at its trip point, so the inverters add little delay
-XI1N O2 O1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1      ; small first inverter
-XI1P O2 O1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1       ; Wp = 2 Wn: trip near VDD/2
-XI2N CMP O2 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1     ; drives the gate driver input (about 80 fF) plus 20 fF
-XI2P CMP O2 VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2      ; edges well under 1 ns into 100 fF
+
+* bias
+XMB IB IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1          ; diode for the 5 uA sunk out of IB
+XT1 S1 IB VDD VDD sg13_hv_pmos w=16u l=2u ng=4         ; 20 uA tails, 4 x IB
+XT2 S2 IB VDD VDD sg13_hv_pmos w=16u l=2u ng=4
+XT3 S3 IB VDD VDD sg13_hv_pmos w=16u l=2u ng=4
+XBP VBN IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1         ; 5 uA into the nmos reference
+XBN VBN VBN VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+
+* first gain stage
+* Each load is a diode with a cross-coupled device of 2/3 its width: the positive feedback stays
+* below unity, so the gain is about 4 with no hysteresis. Keep the ratio under 1 when resizing.
+XP1H H1 VCM S1 S1 sg13_hv_pmos w=10u l=0.5u ng=2       ; w/l 20 at 10 uA: weak inversion; bodies on the common source
+XP1L L1 VINT S1 S1 sg13_hv_pmos w=10u l=0.5u ng=2      ; matched to XP1H
+XD1H H1 H1 VSS VSS sg13_hv_nmos w=1.5u l=0.5u ng=1     ; small loads: node time constant about 1 ns
+XD1L L1 L1 VSS VSS sg13_hv_nmos w=1.5u l=0.5u ng=1
+XX1H H1 L1 VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XX1L L1 H1 VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+
+* second gain stage
+XP2H H2 L1 S2 S2 sg13_hv_pmos w=10u l=0.5u ng=2        ; gates near 0.8 V leave the tail 1 V at 2.7 V
+XP2L L2 H1 S2 S2 sg13_hv_pmos w=10u l=0.5u ng=2
+XD2H H2 H2 VSS VSS sg13_hv_nmos w=1.5u l=0.5u ng=1
+XD2L L2 L2 VSS VSS sg13_hv_nmos w=1.5u l=0.5u ng=1
+XX2H H2 L2 VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XX2L L2 H2 VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+
+* third gain stage
+XP3H H3 L2 S3 S3 sg13_hv_pmos w=10u l=0.5u ng=2
+XP3L L3 H2 S3 S3 sg13_hv_pmos w=10u l=0.5u ng=2
+XD3H H3 H3 VSS VSS sg13_hv_nmos w=1.5u l=0.5u ng=1
+XD3L L3 L3 VSS VSS sg13_hv_nmos w=1.5u l=0.5u ng=1
+XX3H H3 L3 VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XX3L L3 H3 VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+
+* rail-to-rail conversion
+XOH P0 H3 VSS VSS sg13_hv_nmos w=0.75u l=0.5u ng=1     ; half the diode: up to 10 uA into O1
+XOL O1 L3 VSS VSS sg13_hv_nmos w=0.75u l=0.5u ng=1
+XPD P0 P0 VDD VDD sg13_hv_pmos w=4u l=1u ng=1
+XPO O1 P0 VDD VDD sg13_hv_pmos w=4u l=1u ng=1
+XI1N O2 O1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XI1P O2 O1 VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1       ; wp = 3 wn: trip near vdd/2
+
+* current-starved delay
+* O3 slews at 5 uA into about 40 fF to the next trip, about 12 ns at 3.3 V. The delay grows with
+* VDD, which offsets the gate driver's slowing at 2.7 V.
+XSP SP IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1          ; 5 uA charging O3
+XSWP O3 O2 SP VDD sg13_hv_pmos w=1u l=0.4u ng=1        ; small switches: little charge sharing at turn-on
+XSWN O3 O2 SN VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XSN SN VBN VSS VSS sg13_hv_nmos w=2u l=2u ng=1         ; 5 uA discharging O3
+XCN VSS O3 VSS VSS sg13_hv_nmos w=2u l=2u ng=1         ; gate capacitors, one to each rail:
+XCP VDD O3 VDD VDD sg13_hv_pmos w=2u l=2u ng=1         ; one of them is inverted on either edge
+
+* output buffer
+XI3N O4 O3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XI3P O4 O3 VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1
+XI4N CMP O4 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1     ; gate driver input about 40 fF plus the level shifter
+XI4P CMP O4 VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2
 .ends comparator

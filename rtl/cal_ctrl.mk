@@ -1,6 +1,5 @@
-# cal_ctrl: build rules for the calibration logic; included by the project's Makefile.
-#   build/cal_ctrl/cal_ctrl.vvp  the d_cosim image for ngspice's ivlng (benches/cal_ctrl_cosim.sp)
-#   test-cal_ctrl                the self-checking Icarus bench; fails unless it closes "N passed, 0 failed"
+# cal_ctrl.vvp is the d_cosim image that the cal benches load; test-cal_ctrl fails unless the
+# testbench closes with "N passed, 0 failed"
 
 IVERILOG ?= iverilog
 VVP      ?= vvp

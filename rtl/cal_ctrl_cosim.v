@@ -1,22 +1,29 @@
-// cal_ctrl_cosim: d_cosim wrapper of cal_ctrl for ngspice's ivlng (Icarus), bench wrapper only.
-// One input vector and one output vector, so that the port order is the same for Icarus and for
-// Verilator's vlnggen. d_cosim maps the first bit of its port list to the MSB of a vector:
-//   din  = {sense, rst_n, clk}
-//   dout = {count[10:0], done, hold, code[3:0]}   (count: the last completed count, debug only)
-// Built by rtl/cal_ctrl.mk into build/cal_ctrl/cal_ctrl.vvp; used by benches/cal_ctrl_cosim.sp.
-
 `timescale 1ns/1ps
 
-module cal_ctrl_cosim (
+module cal_ctrl_cosim #(
+    parameter integer MIN_COUNTS = 1,
+    parameter integer MAX_FIRST  = 3,
+    parameter integer MAX_COUNTS = 2
+) (
+    // One vector each way, since vlnggen reorders separate ports: din = {sense, rst_n, clk},
+    // dout = {tick, count[10:0], done, hold, code[3:0]}.
     input  wire [2:0]  din,
-    output wire [16:0] dout
+    output wire [17:0] dout
 );
     wire [3:0] code;
     wire       hold, done;
+    reg        tick = 1'b0;
 
-    cal_ctrl u_cal (.clk(din[0]), .rst_n(din[1]), .sense(din[2]), .code(code), .hold(hold),
-                    .done(done));
+    cal_ctrl #(.MIN_COUNTS(MIN_COUNTS), .MAX_FIRST(MAX_FIRST), .MAX_COUNTS(MAX_COUNTS)) u_cal (
+        .clk(din[0]), .rst_n(din[1]), .sense(din[2]), .code(code), .hold(hold), .done(done));
 
-    // hierarchical reference to the internal register: simulation wrapper only, not synthesised
-    assign dout = {u_cal.last_count, done, hold, code};
+    // tick toggles at each closed count; it and the count are read from the logic by name, so
+    // this wrapper is for simulation only
+    always @(posedge din[0])
+        if (u_cal.state == u_cal.S_COUNT && u_cal.rise && u_cal.edges == u_cal.N_PER - 1) begin
+            tick <= ~tick;
+            $display("cal_ctrl: %0.3f us code %0d count %0d", $realtime / 1.0e3, code, u_cal.cnt);
+        end
+
+    assign dout = {tick, u_cal.last_count, done, hold, code};
 endmodule
