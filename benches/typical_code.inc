@@ -1,2 +1,2 @@
-* typical calibration code: the code that the cal bench chooses at tt, shared by the mc and eff benches
-.param code=7
+* the code that the cal bench chooses at tt, shared by the mc and eff benches
+.param code=6

@@ -1,0 +1,235 @@
+Design review
+=============
+
+The plan was reviewed twice, before any circuit existed (R1 to R11) and after the first
+whole-driver runs (R12 to R20), each time by reading the requirements, the plan and the measured
+figures and working concrete cases by hand. The first landing was then read against the revised
+plan and measured again, which gave the repairs V1 to V13. Case S1 came from a second reading of the
+plan. Every finding below held for the plan as it then stood. The table gives the failing case,
+its severity, the fix or the reason for none, and the test or run that covers it.
+
+Severity is high where a binding row fails or the part can misbehave in use, medium where a row is
+met without its margin or a budget is exceeded, and low where only a test or a record is missing.
+Figures name the run that made them. "signoff sim" runs were made on 2026-12-22 at one thread a run
+with the configuration signoff/backphasedriver.toml unless another is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Rk = 1 Mohm gives about 2 % coupling, a lock range near +/-0.7 % of fsw: 1 ns of P-N
+       delay skew never locks, and an anti-phase start stays anti-phase.
+     - high
+     - Rk = 100 k total, an equal dummy load on CMP of N.
+     - mc_lock and mc_gap rows, 30 samples at slow_cold. The antiphase bench (300 kHz drive in
+       anti-phase from 12 to 45 us, then idle) locks at tt: phase 0.23 %, gap 0.026 % over the
+       final ten periods (signoff sim antiphase at tt, 20 ns step cap). The lock range from the
+       model is still to come.
+   * - R2
+     - A HOLD short between F_P and F_N opens the differential loop: 2 to 3 mV of offset
+       difference gives about 1 V of differential DC, and the search over-trims.
+     - high
+     - HOLD adds Rh = 15 k across Rk, never a short.
+     - hold_dc_mv from the cal post script; cal over mismatch samples at slow_cold.
+   * - R3
+     - Floating bank plates ride at VCM and dump charge into F when switched, so the count after
+       two periods reads 290 to 320 instead of about 250.
+     - high
+     - Reset code 15 (every unit on through the ramp), code changes at a rising SENSE edge only,
+       counts that end a trial only when conclusive.
+     - The Icarus testbench checks the reset code and the edge rule; the cal run prints every
+       count.
+   * - R4
+     - With Rk the gain is 2.2, not 2: full scale at 0.455 V, THD tone 10 % hot.
+     - medium
+     - Rin = 200 k against the differential transresistance of 400 k.
+     - eff at tt (first landing): mean OUTP - OUTN 1.680 V for 0.825 V in, a gain of 2.037.
+   * - R5
+     - The first-harmonic phase condition and the relay solution give 328 and 301 kHz.
+     - medium
+     - Size from T^2 ~ 48 tau td only.
+     - C0 from measured td (cells/fb_pole.spice); model_fsw row once the model exists.
+   * - R6
+     - The td budget counted the integrator twice; at 68.5 ns typical calibrates to code 0.
+     - high
+     - One td budget at tt: comparator 28, driver and leg 10 ns, integrator 0.5 deg.
+     - comparator_delay, core_delay and integrator_ac at each corner (README).
+   * - R7
+     - td spreads +35 to 40 % at slow_hot, outside what the bank absorbs.
+     - high
+     - Driver and leg kept short; comparator delay set by its bias current (see R12, R18).
+     - Untrimmed fsw and td per corner in the README; fsw_idle row.
+   * - R8
+     - Offset budget short of 3 sigma at a DC noise gain of about 5.
+     - medium
+     - Integrator offset sigma at most 0.8 mV.
+     - integrator_offset over 30 seeds at tt: 0.57 mV (first landing); offset row over 30 samples.
+   * - R9
+     - Noise over 30 uV A-weighted at the worst corner.
+     - low
+     - Integrator at most 40 nV/rtHz A-weighted, resistor noise with Rk at 85 C.
+     - noise stretch row from the model, not built yet (pending list).
+   * - R10
+     - Device voltage above the hv rating: the off device sees VDD plus a diode drop in dead time.
+     - medium
+     - Every device on a VDD-level net is sg13_hv; the budget is one diode drop (0.8 V) beyond each
+       rail; cal and eff print vmax_v and tover_ns.
+     - vmax_v in cal and eff at every corner; see V7.
+   * - R11
+     - CI run time over the limit on 2 cores.
+     - medium
+     - Per-run budgets; faults aimed at short benches.
+     - Run times in the README; see R15 and V6.
+   * - R12
+     - The passive corner dominated the spread: tt, code 6, 289.3 kHz; wcs rppd and cap_cmim
+       alone 219.1 kHz; calibration ended at code 0 (slow_hot) and 15 (fast_cold).
+     - high
+     - The comparator's delay is set by its bias current (three low-swing gain stages and a
+       current-starved stage) instead of a MIM integrating gm S t; C0 raised to 150 pF.
+     - One-change table in the design notes (mc, code 6, no mismatch): wcs passives -14.0 % before,
+       -11.4 % after; bcs +17.9 % before, +13.3 % after. Delay goes as slope^-0.1
+       (comparator_delay at 0.1, 0.2, 0.4 V/us: 27.77, 25.58, 23.94 ns).
+   * - R13
+     - mc was read before the loop settled: tt code 5 read 301.5 kHz at 80 us and 308.3 kHz settled.
+     - medium
+     - mc and eff run to 170 us and judge only edges after 120 us; a run with fewer than ten
+       periods there fails.
+     - Period error per 10 us window at tt, code 6: +9.7, +2.5, +0.65, +0.17, +0.05 % from 45 us
+       (200 us runs, design notes).
+   * - R14
+     - A -6 dBFS tone near its peak at reset release lowers the loop's fsw to about 0.75 of idle
+       under HOLD, every trial bit is dropped and idle runs near 350 kHz.
+     - high
+     - Both Rin are switched from the input pins to VCM while HOLD_H is high (hv transmission
+       gates, 181 to 327 ohm in series and 840 ohm to VCM at slow_cold); the mute moves fsw by
+       0.002 % and the gain by 0.07 % at tt.
+     - cal_tone bench and its row cal_tone_code at tt.
+   * - R15
+     - `tran 2n` capped every step at 2 ns: cal 13.0 min, mc 4.7 min a sample, CI 27.5 min wall
+       for three benches.
+     - medium
+     - The step cap is 10 ns in mc, eff and antiphase, 20 ns in cal, with itl4 = 100; truncation
+       error sets the step at the edges.
+     - mc at tt, 20 ns against 2 ns on the same cells: 342.39 against 342.47 kHz (0.02 %), idle
+       0.5638 against 0.5640 mA. Two mismatch samples at slow_cold, 10 ns against 5 ns: fsw within
+       0.04 %, offset within 0.03 mV (design notes).
+   * - R16
+     - Keeping a bit while the count is at most 256 ends at the largest code at or above 300 kHz,
+       so slow corners' steep steps trim to 321 to 327 kHz.
+     - high
+     - A bit is kept while the count is at most 266 cycles (the middle of a code step).
+     - Icarus testbench; cal at every corner (fsw_idle row).
+   * - R17
+     - A fixed skip cannot both settle and fit in 150 us at slow_hot.
+     - high
+     - Counts run back to back after a code change; a bit is decided when the count lies further
+       from 266 than half the last change plus one cycle, or when two counts agree within one
+       cycle, with at most three counts on the first trial and two on later ones.
+     - Icarus testbench (settling constants 0.3, 4 and 9 us, overshoot 2 and 7 %); the cal bench
+       prints every count; cal_time row.
+   * - R18
+     - Codes 2 to 13 cannot absorb a tau x td spread of 0.735 to 1.348 of tt inside a +/-30 % bank.
+     - high
+     - A frequency margin instead (284 to 314 kHz at every corner and crossing), C0 near code 6,
+       slow_hot td within 1.2 x fast_cold td.
+     - Block benches: slow_hot td / fast_cold td 1.01 to 1.06. Corner table in the README.
+   * - R19
+     - cal read fsw_idle before DONE at slow_hot, partly at the last trial's code under HOLD.
+     - high
+     - Idle figures only from edges later than DONE plus 50 us (five settling constants of 9.8 us
+       measured after DONE), at least ten periods, else every edge figure is nan and the rows fail.
+     - backphasedriver.fsw --settle-us and its tests; cal run length 260 us.
+   * - R20
+     - An analog clock with 1 ns edges holds cal near 2 ns a step.
+     - medium
+     - The 19.2 MHz clock is a d_osc digital source.
+     - cal at tt: 143,151 time points in 260 us, about 29 a clock period, the same density as a
+       run with no logic, so the loop's edges set the step.
+   * - S1
+     - An input tone at reset release makes calibration choose the wrong code (the same case as R14).
+     - high
+     - As R14.
+     - cal_tone at tt.
+   * - V1
+     - The bank was used end to end: code 0 at slow_hot, 15 at fast_cold, no reach left.
+     - high
+     - As R12 and R18.
+     - The cal runs at every corner (codes in the README) and the bank-end figures in the
+       design notes.
+   * - V2
+     - The spread came from the passives, and the comparator's delay followed its MIM load and the
+       VINT slope.
+     - high
+     - As R12.
+     - One-change table in the design notes.
+   * - V3
+     - mc was measured before the loop settled, and so was the README's untrimmed fsw.
+     - medium
+     - As R13; the untrimmed fsw in the README comes from settled runs.
+     - mc post with --after-us 120.
+   * - V4
+     - The search decided at the bottom of a code step, could count before a step settled, and the
+       cal window opened before DONE; the analog clock held cal near 2 ns a step.
+     - high
+     - As R16, R17, R19 and R20.
+     - Icarus testbench; cal at every corner.
+   * - V5
+     - An input signal at reset release biased the search.
+     - high
+     - As R14.
+     - cal_tone at tt.
+   * - V6
+     - cal 13.0 min, mc 4.7 min a sample, eff 4.6 min; CI 27.5 min wall and 196 CPU-min.
+     - medium
+     - As R15.
+     - Run times in the README.
+   * - V7
+     - vmax_v in eff exceeded VDD by 1.36 to 1.41 V at every corner, more than a diode drop.
+     - medium
+     - Traced at tt: the term is the Vds of the off leg device while the load current commutates
+       into the other device's body diode. The output sits at one diode drop (0.80 V) for the dead
+       time; the excess is a spike of 0.5 to 1 ns at each commutated edge, and 4.71 V came from a
+       start-up edge. A slower turn-off edge made it worse (4.99 V), so its cause is still open.
+     - eff at tt, eff.raw read edge by edge (design notes); the device_voltage item on the pending
+       list.
+   * - V8
+     - backphasedriver/sim.py rebuilt signoff's corner header, a runner of the project's own.
+     - low
+     - Removed; make typ, corners, mc, blocks and core call signoff sim.
+     - Makefile.
+   * - V9
+     - Schematics carried junction areas only on the leg and no wire loads; the pending list named
+       an issue number and lacked the specification's faults.
+     - medium
+     - The kit's sg13_hv models compute ad, as, pd and ps from w and ng when as = 0, so every
+       device has junction areas; the leg keeps its drawn figures. The core is drawn and
+       simulated extracted, which carries its wire loads (3,951 fF in all). The pending list
+       names no issue and lists the four planted faults.
+     - Extracted core in every whole-driver bench; signoff/pending.
+   * - V10
+     - The review table and documents were spread over docs/.
+     - low
+     - doc/ is the one documentation folder; this table is doc/design_review.rst.
+     - This file.
+   * - V11
+     - Cells and benches opened with summaries and sent the reader to the plan.
+     - low
+     - Cells open with .subckt and benches with their title line; comments are labels and reasons.
+     - Reading each cell and bench.
+   * - V12
+     - backphasedriver.fsw's tests lacked a missing and a garbled raw file and the worst-of picks
+       in both orders.
+     - low
+     - Added, with the idle window after DONE.
+     - tests/test_fsw.py.
+   * - V13
+     - antiphase at tt stopped with 'timestep too small' at 13.7 us on the integrator's probe node.
+     - medium
+     - With the step cap at 10 to 20 ns and itl4 = 100 the run completes.
+     - antiphase at tt: locked, phase 0.23 %, gap 0.026 % over the final ten periods.
