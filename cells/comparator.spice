@@ -1,9 +1,7 @@
-* comparator: continuous-time comparator of one polarity, no hysteresis; CMP is high while VINT > VCM.
-* Three low-swing gain stages find the crossing within a few ns, then a current-starved stage sets
-* most of the delay from the bias current, so the delay follows neither the ramp slope nor the
-* passive corner. Budget: delay <= 28 ns at tt on the idle ramp, 80 uA. Bench: comparator_delay.
-* Junction areas come from the kit's own defaults (as = 0 computes ad, as, pd, ps from w and ng).
 .subckt comparator VINT VCM CMP IB VDD VSS
+* three low-swing gain stages find the crossing within a few ns, then a current-starved stage sets
+* most of the delay from the bias current, so the delay follows neither the ramp slope nor the
+* passive corner
 
 * bias
 XMB IB IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1          ; diode for the 5 uA sunk out of IB

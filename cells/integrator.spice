@@ -1,6 +1,5 @@
-* integrator: Rin, Cint and a two-stage Miller op-amp, - input on X; HOLD_H high ties Rin to VCM
-* in place of VIN, so no input reaches the loop while it calibrates
 .subckt integrator VIN X VINT VCM HOLD_H IB VDD VSS
+* HOLD_H high ties Rin to VCM in place of VIN, so no input reaches the loop while it calibrates
 * input mute
 XMIH HOLDB HOLD_H VDD VDD sg13_hv_pmos w=1u l=0.4u
 XMIL HOLDB HOLD_H VSS VSS sg13_hv_nmos w=0.5u l=0.45u

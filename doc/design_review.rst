@@ -29,8 +29,9 @@ with the configuration signoff/backphasedriver.toml unless another is named.
      - Rk = 100 k total, an equal dummy load on CMP of N.
      - mc_lock and mc_gap rows, 30 samples at slow_cold. The antiphase bench (300 kHz drive in
        anti-phase from 12 to 45 us, then idle) locks at tt: phase 0.23 %, gap 0.026 % over the
-       final ten periods (signoff sim antiphase at tt, 20 ns step cap). The lock range from the
-       model is still to come.
+       final ten periods (signoff sim antiphase at tt, 20 ns step cap). mc at slow_cold,
+       2026-12-23: 29 of 30 samples lock (phase at most 3.64 %, gap at most 0.010 %); sample 23
+       stops with 'timestep too small'. The lock range from the model is still to come.
    * - R2
      - A HOLD short between F_P and F_N opens the differential loop: 2 to 3 mV of offset
        difference gives about 1 V of differential DC, and the search over-trims.
@@ -69,7 +70,8 @@ with the configuration signoff/backphasedriver.toml unless another is named.
      - Offset budget short of 3 sigma at a DC noise gain of about 5.
      - medium
      - Integrator offset sigma at most 0.8 mV.
-     - integrator_offset over 30 seeds at tt: 0.57 mV (first landing); offset row over 30 samples.
+     - integrator_offset over 30 seeds at tt: 0.57 mV (first landing); mc at slow_cold,
+       2026-12-23: at most 11.89 mV over the 29 samples that ran.
    * - R9
      - Noise over 30 uV A-weighted at the worst corner.
      - low
@@ -109,7 +111,8 @@ with the configuration signoff/backphasedriver.toml unless another is named.
      - Both Rin are switched from the input pins to VCM while HOLD_H is high (hv transmission
        gates, 181 to 327 ohm in series and 840 ohm to VCM at slow_cold); the mute moves fsw by
        0.002 % and the gain by 0.07 % at tt.
-     - cal_tone bench and its row cal_tone_code at tt.
+     - cal_tone bench and its row cal_tone_code at tt: code 6, the idle run's code, in 138.3 us
+       (signoff sim, 2026-12-23, extracted core).
    * - R15
      - `tran 2n` capped every step at 2 ns: cal 13.0 min, mc 4.7 min a sample, CI 27.5 min wall
        for three benches.
@@ -138,7 +141,10 @@ with the configuration signoff/backphasedriver.toml unless another is named.
      - high
      - A frequency margin instead (284 to 314 kHz at every corner and crossing), C0 near code 6,
        slow_hot td within 1.2 x fast_cold td.
-     - Block benches: slow_hot td / fast_cold td 1.01 to 1.06. Corner table in the README.
+     - Block benches: slow_hot td / fast_cold td 1.01 to 1.06. cal on the extracted core
+       (clean-clone CI run, 2026-12-23): codes 6, 3, 1 and 13 at tt, slow_cold, slow_hot and
+       fast_cold, trimmed fsw 290.18 to 296.11 kHz, all inside 284 to 314 kHz; the crossings are
+       not run yet (pending list).
    * - R19
      - cal read fsw_idle before DONE at slow_hot, partly at the last trial's code under HOLD.
      - high
@@ -209,8 +215,9 @@ with the configuration signoff/backphasedriver.toml unless another is named.
      - medium
      - The kit's sg13_hv models compute ad, as, pd and ps from w and ng when as = 0, so every
        device has junction areas; the leg keeps its drawn figures. The core is drawn and
-       simulated extracted, which carries its wire loads (3,951 fF in all). The pending list
-       names no issue and lists the four planted faults.
+       simulated extracted, which carries the wire loads of GP, GN, OUT and CMP (3,951 fF in all).
+       No wire load is modelled on VINT and F: a few tens of fF there sit beside Cint (5 pF) and Cfb
+       (98 to 188 pF), under 1 %. The pending list names no issue and lists the four planted faults.
      - Extracted core in every whole-driver bench; signoff/pending.
    * - V10
      - The review table and documents were spread over docs/.

@@ -124,3 +124,73 @@ its edge times back.
   in all four. The whole-driver benches step at 10 ns. The edges take most of the time points, so
   10 ns costs little more than 20 ns; at tt, 20 ns and 2 ns on the same cells gave 342.39 and
   342.47 kHz, 0.5638 and 0.5640 mA, in 5.3 and 10.6 min with the machine loaded.
+- The compact comparator row: the comparator now sits in a row of its own under the gate driver,
+  with its own channel, tracks at 1.5 um pitch and drops 0.9 um apart, and the nodes that set its
+  delay (O3, P0, O1) on the shortest tracks. Its nodes carry 4 to 18 fF (O1 5.0, P0 5.2, O3 8.6 fF),
+  and its extracted delay at tt is 26.6 / 25.6 ns against 23.7 / 23.3 ns on the schematic (+10 to
+  16 % at tt, slow_hot and fast_cold). 10 fF more on O3 costs 3.3 ns, on H2 and L2 together 0.4 ns,
+  which is why the low-swing gain nodes were left at 11 to 18 fF. The core grew from 61,384 to
+  65,323 um2.
+- 0.5 um straps on 1 um fingers overlapped and shorted source to drain in LVS. Fix: the strap height
+  is capped by the finger height.
+- With `extracted` set in signoff/core.toml, `signoff extract` hands back the configured view
+  instead of extracting, so a rebuilt layout kept its old netlist. Fix: the Makefile extracts from a
+  copy of the configuration without that key.
+
+## Comparator and feedback pole (comparator_delay, core_delay, integrator_ac, mc; 2026-12-22)
+- fsw followed the passives about as tau^-0.8. Cause: the delay came from gm S t integrating on a
+  MIM, so it went as (C / (gm S))^1/2, and the ramp slope S falls with RfbB, Cint and tau. Fix: three
+  low-swing gain stages (pmos pairs into diode loads with cross-coupled devices at 2/3 of their
+  width, a gain near 4 a stage with no hysteresis) and a current-starved stage that charges gate
+  capacitance from 5 uA. The delay now goes as slope^-0.1 (27.77, 25.58, 23.94 ns at 0.1, 0.2 and
+  0.4 V/us, tt), and the loop's VINT-to-OUT delay spans 29.7 to 31.8 ns from bcs to wcs passives.
+- The first gain chain, with l = 1 um loads, lagged the input by about 10 ns. Fix: l = 0.5 um and
+  smaller loads.
+- A gate capacitor on the output mirror node made the delay more slope-dependent (slope^-0.2), since
+  that node integrates a current that still grows with the input. Fix: the delay stage follows the
+  first inverter, where the edge is already fast.
+- The shorter td needed a larger C0, which slows the loop's start: the settling constant grew to
+  about 11 us at tt and 12 us with wcs passives, so runs of 140 us read up to 0.7 % low.
+- One change at a time from tt (mc, code 6, no mismatch, fsw from the final ten periods of 140 us
+  runs; before: the first comparator and 59 um units, after: this comparator and 67 um units, both
+  with estimated wire loads on the sense nodes):
+
+  | change | before | after |
+  |---|---|---|
+  | tt | 300.98 kHz | 293.28 kHz |
+  | passives wcs | -14.0 % | -11.4 % (still settling) |
+  | passives bcs | +17.9 % | +13.3 % |
+  | ss MOS | -0.75 % | -0.22 % |
+  | ff MOS | +0.62 % | -0.04 % |
+  | VDD 2.7 V | +0.15 % | +1.85 % |
+  | VDD 3.6 V | -0.06 % | -1.23 % |
+  | -20 C | stopped, 'timestep too small' | +2.67 % |
+  | 85 C | -3.6 % | -3.50 % |
+
+- On the extracted core, calibration at tt chose code 4 (296.23 kHz, 147.65 us) with 67 um units,
+  three codes below the schematic's code 7, since the extracted comparator is 10 to 16 % slower.
+  Fix: 64 um units (9 % less Cu), which puts tt near code 6 and leaves more reach at the slow end.
+
+## Calibration logic and cal bench (tb/cal_ctrl_tb.sv, cal, cal_tone; 2026-12-22)
+- d_cosim logged 'time reversal in Icarus Shim VPI' at every output change with a 100 ps delay.
+  Cause: Icarus cannot step back, and d_cosim cut an analog step back to an output time shorter than
+  its delay. Fix: a 25 ns delay, longer than the cal bench's 20 ns step cap.
+- Two cal runs stopped with 'timestep too small' in an up-shifter latch at a code change with 1 ns
+  dac edges. Fix: 5 ns edges; none of 11 later runs over four corners failed.
+- A unit switched on dumps its floating plate's charge onto F, so the first count after a code
+  change overshoots (tt: 4 to 6 read 265, 258, 255, 256, 256 against a 14-cycle step). A decision
+  rule that assumed counts only fall dropped code 4 on a count of 282 against a settled 254 and
+  ended at code 3. Fix: a symmetric reach of half the last change plus one cycle, with at most three
+  counts on the first trial and two on the later ones.
+- The settling constant after DONE (HOLD release and the last code step) was fitted at 8.2 us
+  (fast_cold), 7.2 and 9.8 us (slow_hot); the idle window opens 50 us after DONE.
+- DONE comes 131 to 148 us after reset release, over the plan's 130 us budget though inside the
+  150 us limit. Cause: the loop starts 6 to 10 us after release, settles with about 10 us, and a
+  trial near the threshold needs two counts of 14 to 19 us.
+- The first clean-clone run of CI met every cal row on the extracted core, then ran mc samples of
+  about 10 min each on the loaded machine against the bench's 10 min time-out. Fix: mc and eff may
+  run 40 min.
+- Mismatch sample 23 of mc at slow_cold stopped with 'timestep too small' at 154 us on node ibias at
+  the 10 ns step cap, on the extracted core; the other 29 samples ran. Cause not traced yet: every
+  such stop so far names ibias, the integrator's probe branch or OUTP, at -20 C most often. The
+  mismatch rows stay on the pending list until it is found.
