@@ -62,7 +62,7 @@ its edge times back.
   code 1 (runner) gives 295.3 kHz. In the loop, fsw moves about as Cfb^-1.1 at slow_cold, not Cfb^-1/2:
   the loop delay in place is not a constant (the comparator's delay grows as its ramp slope falls, and
   the slope falls with Cfb). The plan's relation T^2 ~ 48 tau td still sized C0 to within a few % at tt.
-  Cause of the steep slope not yet taken apart; the model (issue 3) must carry a slope-dependent delay
+  Cause of the steep slope not yet taken apart; the model must carry a slope-dependent delay
   to meet the model_fsw row.
 
 ## Run time and convergence of the whole-driver transients (mc, eff, antiphase; signoff sim, 2026-12-22)
