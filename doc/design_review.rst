@@ -10,8 +10,9 @@ its severity, the fix or the reason for none, and the test or run that covers it
 
 Severity is high where a binding row fails or the part can misbehave in use, medium where a row is
 met without its margin or a budget is exceeded, and low where only a test or a record is missing.
-Figures name the run that made them. "signoff sim" runs were made on 2026-12-22 at one thread a run
-with the configuration signoff/backphasedriver.toml unless another is named.
+Figures name the run that made them. "signoff sim" runs were made on 2026-12-22 and 2026-12-23 at
+one thread a run with the configuration signoff/backphasedriver.toml unless another is named; the
+runs of 2026-12-23 are on the circuits of this landing, with the core extracted in both polarities.
 
 .. list-table::
    :header-rows: 1
@@ -27,17 +28,23 @@ with the configuration signoff/backphasedriver.toml unless another is named.
        delay skew never locks, and an anti-phase start stays anti-phase.
      - high
      - Rk = 100 k total, an equal dummy load on CMP of N.
-     - mc_lock and mc_gap rows, 30 samples at slow_cold. The antiphase bench (300 kHz drive in
-       anti-phase from 12 to 45 us, then idle) locks at tt: phase 0.23 %, gap 0.026 % over the
-       final ten periods (signoff sim antiphase at tt, 20 ns step cap). mc at slow_cold,
-       2026-12-23: 29 of 30 samples lock (phase at most 3.64 %, gap at most 0.010 %); sample 23
-       stops with 'timestep too small'. The lock range from the model is still to come.
+     - mc_lock and mc_gap rows, 30 samples at slow_cold: all 30 lock (signoff sim mc --samples
+       30, 5 ns step cap, 2026-12-23), gap at most 0.0063 %, phase at most 4.92 % (sample 25, near
+       the 5 % of the lock test, so the coupling's margin against mismatch is thin there). The
+       antiphase bench (300 kHz drive in anti-phase from 12 to 45 us, then idle, judged after
+       140 us of 200 us) locks at
+       every corner (signoff sim antiphase at tt, slow_cold, slow_hot, fast_cold, 2026-12-23):
+       phase 0.036, 0.074, 0.213 and 0.025 %, gap at most 0.0033 %. The lock range from the model
+       is still to come.
    * - R2
      - A HOLD short between F_P and F_N opens the differential loop: 2 to 3 mV of offset
        difference gives about 1 V of differential DC, and the search over-trims.
      - high
      - HOLD adds Rh = 15 k across Rk, never a short.
-     - hold_dc_mv from the cal post script; cal over mismatch samples at slow_cold.
+     - hold_dc_mv from the cal post script. cal over six mismatch samples at slow_cold (signoff
+       sim cal --corner slow_cold --samples 6, 2026-12-23): F_P - F_N under HOLD -3.35 to +1.42 mV
+       gives hold_dc_mv 0.82 to 53.9 mV, about 16 times, against about 1 V with a short; every
+       sample chose code 3, the nominal run's code (see R18).
    * - R3
      - Floating bank plates ride at VCM and dump charge into F when switched, so the count after
        two periods reads 290 to 320 instead of about 250.
@@ -45,7 +52,9 @@ with the configuration signoff/backphasedriver.toml unless another is named.
      - Reset code 15 (every unit on through the ramp), code changes at a rising SENSE edge only,
        counts that end a trial only when conclusive.
      - The Icarus testbench checks the reset code and the edge rule; the cal run prints every
-       count.
+       count with F. cal at slow_cold (signoff sim, 2026-12-23): counts 467, 336, 293, 266, 257,
+       269, 263 at codes 8, 8, 4, 2, 2, 3, 3; F_P's mean stays at 1349.0 to 1349.6 mV through every
+       code change and its swing falls from 286 to 164 mV as the loop settles.
    * - R4
      - With Rk the gain is 2.2, not 2: full scale at 0.455 V, THD tone 10 % hot.
      - medium
@@ -65,13 +74,16 @@ with the configuration signoff/backphasedriver.toml unless another is named.
      - td spreads +35 to 40 % at slow_hot, outside what the bank absorbs.
      - high
      - Driver and leg kept short; comparator delay set by its bias current (see R12, R18).
-     - Untrimmed fsw and td per corner in the README; fsw_idle row.
+     - Untrimmed fsw and td per corner and crossing in the README (signoff sim mc and block
+       benches, 2026-12-23): untrimmed fsw at code 6 from 256.12 kHz (slow_hot) to 340.21 kHz
+       (fast_cold), td 28.53 to 32.21 ns; fsw_idle row: trimmed 290.18 to 296.11 kHz at the
+       corners (signoff run, 2026-12-23).
    * - R8
      - Offset budget short of 3 sigma at a DC noise gain of about 5.
      - medium
      - Integrator offset sigma at most 0.8 mV.
-     - integrator_offset over 30 seeds at tt: 0.57 mV (first landing); mc at slow_cold,
-       2026-12-23: at most 11.89 mV over the 29 samples that ran.
+     - integrator_offset over 30 seeds at tt: 0.57 mV (first landing); offset row, mc at
+       slow_cold: at most 10.85 mV over 30 samples (signoff sim, 2026-12-23).
    * - R9
      - Noise over 30 uV A-weighted at the worst corner.
      - low
@@ -87,7 +99,9 @@ with the configuration signoff/backphasedriver.toml unless another is named.
      - CI run time over the limit on 2 cores.
      - medium
      - Per-run budgets; faults aimed at short benches.
-     - Run times in the README; see R15 and V6.
+     - The signoff run of 2026-12-23 took 56.7 min of wall time and 348 CPU-minutes on 8 cores,
+       over the 30 min aimed at: run_budget stays on the pending list with its attempts in the
+       design notes; see R15 and V6.
    * - R12
      - The passive corner dominated the spread: tt, code 6, 289.3 kHz; wcs rppd and cap_cmim
        alone 219.1 kHz; calibration ended at code 0 (slow_hot) and 15 (fast_cold).
@@ -121,7 +135,8 @@ with the configuration signoff/backphasedriver.toml unless another is named.
        error sets the step at the edges.
      - mc at tt, 20 ns against 2 ns on the same cells: 342.39 against 342.47 kHz (0.02 %), idle
        0.5638 against 0.5640 mA. Two mismatch samples at slow_cold, 10 ns against 5 ns: fsw within
-       0.04 %, offset within 0.03 mV (design notes).
+       0.04 %, offset within 0.03 mV (design notes). mc's cap is 5 ns since 2026-12-23: at 10 ns
+       one sample in 30 stopped on a Newton failure at ibias.
    * - R16
      - Keeping a bit while the count is at most 256 ends at the largest code at or above 300 kHz,
        so slow corners' steep steps trim to 321 to 327 kHz.
@@ -141,10 +156,12 @@ with the configuration signoff/backphasedriver.toml unless another is named.
      - high
      - A frequency margin instead (284 to 314 kHz at every corner and crossing), C0 near code 6,
        slow_hot td within 1.2 x fast_cold td.
-     - Block benches: slow_hot td / fast_cold td 1.01 to 1.06. cal on the extracted core
-       (clean-clone CI run, 2026-12-23): codes 6, 3, 1 and 13 at tt, slow_cold, slow_hot and
-       fast_cold, trimmed fsw 290.18 to 296.11 kHz, all inside 284 to 314 kHz; the crossings are
-       not run yet (pending list).
+     - Block benches: slow_hot td / fast_cold td 1.01. cal on the extracted core (signoff run,
+       2026-12-23): codes 6, 3, 1 and 13 at tt, slow_cold, slow_hot and fast_cold, trimmed fsw
+       290.18 to 296.11 kHz; at the four crossings (signoff sim tests/crossings.toml cal,
+       2026-12-23) codes 2, 11, 11 and 2, trimmed fsw 292.39 to 298.44 kHz; all inside 284 to
+       314 kHz, with codes 1 to 13 of 0 to 15 used. cal over six mismatch samples at slow_cold
+       chose code 3 every time, at 291.71 to 297.55 kHz.
    * - R19
      - cal read fsw_idle before DONE at slow_hot, partly at the last trial's code under HOLD.
      - high
@@ -178,7 +195,9 @@ with the configuration signoff/backphasedriver.toml unless another is named.
      - mc was measured before the loop settled, and so was the README's untrimmed fsw.
      - medium
      - As R13; the untrimmed fsw in the README comes from settled runs.
-     - mc post with --after-us 120.
+     - mc post with --after-us 120; the README's untrimmed column from mc at every corner and
+       crossing (signoff sim, 2026-12-23): tt 296.42 kHz at code 6, against 296.11 kHz trimmed at
+       the same code in cal.
    * - V4
      - The search decided at the bottom of a code step, could count before a step settled, and the
        cal window opened before DONE; the analog clock held cal near 2 ns a step.
@@ -194,16 +213,23 @@ with the configuration signoff/backphasedriver.toml unless another is named.
      - cal 13.0 min, mc 4.7 min a sample, eff 4.6 min; CI 27.5 min wall and 196 CPU-min.
      - medium
      - As R15.
-     - Run times in the README.
+     - Run times in the README: the signoff run of 2026-12-23 took 56.7 min and 348 CPU-minutes
+       on 8 cores; run_budget on the pending list.
    * - V7
      - vmax_v in eff exceeded VDD by 1.36 to 1.41 V at every corner, more than a diode drop.
      - medium
      - Traced at tt: the term is the Vds of the off leg device while the load current commutates
-       into the other device's body diode. The output sits at one diode drop (0.80 V) for the dead
-       time; the excess is a spike of 0.5 to 1 ns at each commutated edge, and 4.71 V came from a
-       start-up edge. A slower turn-off edge made it worse (4.99 V), so its cause is still open.
-     - eff at tt, eff.raw read edge by edge (design notes); the device_voltage item on the pending
-       list.
+       at a dead time; the output sits at one diode drop (0.80 V) for the dead time, and the excess
+       is a spike of 0.5 to 1 ns at each commutated edge. Cause, found on one leg NMOS alone: the
+       kit's hv junction card linearises the body diode above about 2 mA, so in simulation the
+       diode carries almost none of the 55 mA and the off device's channel clamps in reverse
+       conduction, with a Vgs overshoot while the pin slews at about 5 V/ns. No fix is taken: a
+       slower turn-off edge made it worse (4.99 V), and a pin capacitor would need about 40 pF a
+       pin (still -0.86 V on the single device) and answer the model card rather than the circuit.
+       The kit's Schottky diode (schottky_nbl1, Nx = 300) from VSS to the pin clamps the single
+       device at -0.60 V; it is to be built into the leg with the next layout change.
+     - eff at tt, eff.raw read edge by edge, and the single-device scratch decks (design notes);
+       the device_voltage item on the pending list with its figure.
    * - V8
      - backphasedriver/sim.py rebuilt signoff's corner header, a runner of the project's own.
      - low
@@ -238,5 +264,8 @@ with the configuration signoff/backphasedriver.toml unless another is named.
    * - V13
      - antiphase at tt stopped with 'timestep too small' at 13.7 us on the integrator's probe node.
      - medium
-     - With the step cap at 10 to 20 ns and itl4 = 100 the run completes.
-     - antiphase at tt: locked, phase 0.23 %, gap 0.026 % over the final ten periods.
+     - With the step cap at 10 to 20 ns and itl4 = 100 the run completes. At slow_hot a 120 us run
+       read locked = 0 while the loop was still settling (design notes): the run is now 200 us,
+       judged after 140 us.
+     - antiphase at every corner (signoff sim, 2026-12-23): locked, phase at most 0.213 %, gap at
+       most 0.0033 % over the final ten periods.

@@ -3,7 +3,8 @@
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-build/core/core.gds: layout/core.py
+build/core/core.gds: layout/core.py cells/output_leg.spice cells/gate_driver.spice \
+		cells/comparator.spice
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
 
 doc/core_layout.png: build/core/core.gds layout/core_png.py

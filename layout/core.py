@@ -1,100 +1,64 @@
 import os
+from collections import Counter
 import klayout.db as db
 
-# device sizes, as in the cells' SPICE
-# name: (type, drain, gate, source, total width um, length um, fingers)
-LEG = {
-    "XMP": ("p", "OUT", "GP", "VDD", 9000, 0.4, 900),
-    "XMN": ("n", "OUT", "GN", "VSS", 2600, 0.45, 260),
-}
+MODELS = {"sg13_hv_pmos": "p", "sg13_hv_nmos": "n"}
+
+
+def microns(text):
+    if not text.endswith("u"):
+        raise ValueError("size %r is not in um" % text)
+    return float(text[:-1])
+
+
+def read_cell(path):
+    """MOS name: (type, drain, gate, source, w, l, fingers); cap name: (top, bottom, w, l)."""
+    lines = []
+    for raw in open(path):
+        text = raw.split(";")[0].strip()
+        if text.startswith("+"):
+            lines[-1] += " " + text[1:]
+        elif text and not text.startswith("*"):
+            lines.append(text)
+    devices, caps, body = {}, {}, False
+    for fields in map(str.split, lines):
+        if fields[0].lower() in (".subckt", ".ends"):
+            body = fields[0].lower() == ".subckt"
+        elif body:
+            name, nets = fields[0].upper(), [net.upper() for net in fields[1:4]]
+            size = dict(item.split("=", 1) for item in fields if "=" in item)
+            w, l = microns(size["w"]), microns(size["l"])
+            if fields[3] == "cap_cmim":
+                caps[name] = (nets[0], nets[1], w, l)
+            elif fields[5] in MODELS:
+                devices[name] = (MODELS[fields[5]], *nets, w, l, int(size.get("ng", 1)))
+            else:
+                raise ValueError("%s: %s is neither a cap_cmim nor an hv MOS" % (path, name))
+    return devices, caps
+
+
+# device sizes from the cells
+LEG, _ = read_cell("cells/output_leg.spice")
+DRIVER, CAPS = read_cell("cells/gate_driver.spice")
+COMPARATOR, _ = read_cell("cells/comparator.spice")
 LEG_UNIT_FINGERS = {"XMP": 90, "XMN": 65}
 
-DRIVER = {
-    "XNA1": ("n", "NA", "NGN", "NX", 12, 0.45, 2),
-    "XNA2": ("n", "NX", "CMP", "VSS", 12, 0.45, 2),
-    "XPA1": ("p", "NA", "CMP", "VDD", 8, 0.4, 2),
-    "XPA2": ("p", "NA", "NGN", "VDD", 8, 0.4, 2),
-    "XA1N": ("n", "A1", "NA", "VSS", 30, 0.45, 6),
-    "XA1P": ("p", "A1", "NA", "VDD", 60, 0.4, 12),
-    "XA2N": ("n", "GP", "A1", "VSS", 240, 0.45, 24),
-    "XA2P": ("p", "GP", "A1", "VDD", 480, 0.4, 48),
-    "XNB1": ("n", "NB", "CMP", "VSS", 4, 0.45, 1),
-    "XNB2": ("n", "NB", "NGP", "VSS", 4, 0.45, 1),
-    "XPB1": ("p", "NY", "CMP", "VDD", 16, 0.4, 4),
-    "XPB2": ("p", "NB", "NGP", "NY", 16, 0.4, 4),
-    "XB1N": ("n", "B1", "NB", "VSS", 20, 0.45, 4),
-    "XB1P": ("p", "B1", "NB", "VDD", 40, 0.4, 8),
-    "XB2N": ("n", "GN", "B1", "VSS", 120, 0.45, 12),
-    "XB2P": ("p", "GN", "B1", "VDD", 240, 0.4, 24),
-    "XS1N": ("n", "SN1", "GN", "VSS", 1, 4, 1),
-    "XS1P": ("p", "SN1", "GN", "VDD", 2, 4, 1),
-    "XS2N": ("n", "SN2", "SN1", "VSS", 1, 0.45, 1),
-    "XS2P": ("p", "SN2", "SN1", "VDD", 2, 0.4, 1),
-    "XS3N": ("n", "NGN", "SN2", "VSS", 2, 0.45, 1),
-    "XS3P": ("p", "NGN", "SN2", "VDD", 4, 0.4, 1),
-    "XT1N": ("n", "TP1", "GP", "VSS", 1, 4, 1),
-    "XT1P": ("p", "TP1", "GP", "VDD", 2, 4, 1),
-    "XT2N": ("n", "TP2", "TP1", "VSS", 1, 0.45, 1),
-    "XT2P": ("p", "TP2", "TP1", "VDD", 2, 0.4, 1),
-    "XT3N": ("n", "NGP", "TP2", "VSS", 2, 0.45, 1),
-    "XT3P": ("p", "NGP", "TP2", "VDD", 4, 0.4, 1),
+# each input pair device is drawn as 1-finger segments in ABBA order
+PAIRS = ["XP1H", "XP1L", "XP2H", "XP2L", "XP3H", "XP3L"]
+SEGMENTS = {}
+for name in PAIRS:
+    kind, net_d, net_g, net_s, w, l, ng = COMPARATOR[name]
+    SEGMENTS[name] = (kind, net_d, net_g, net_s, w / ng, l, 1)
+
+# dummies at the ends of the matched groups, sized as their neighbours
+DUMMIES = {
+    "DUMP1": ("p", "S1", "S1", "S1") + SEGMENTS["XP1H"][4:],
+    "DUMP2": ("p", "S2", "S2", "S2") + SEGMENTS["XP2H"][4:],
+    "DUMP3": ("p", "S3", "S3", "S3") + SEGMENTS["XP3H"][4:],
+    "DUMN": ("n", "VSS", "VSS", "VSS") + COMPARATOR["XD1H"][4:],
 }
 
-# each input pair device is drawn as two 1-finger segments, ABBA between dummies
-COMPARATOR = {
-    "XMB": ("p", "IB", "IB", "VDD", 4, 2, 1),
-    "XT1": ("p", "S1", "IB", "VDD", 16, 2, 4),
-    "XT2": ("p", "S2", "IB", "VDD", 16, 2, 4),
-    "XT3": ("p", "S3", "IB", "VDD", 16, 2, 4),
-    "XBP": ("p", "VBN", "IB", "VDD", 4, 2, 1),
-    "XBN": ("n", "VBN", "VBN", "VSS", 2, 2, 1),
-    "XP1H": ("p", "H1", "VCM", "S1", 5, 0.5, 1),
-    "XP1L": ("p", "L1", "VINT", "S1", 5, 0.5, 1),
-    "XD1H": ("n", "H1", "H1", "VSS", 1.5, 0.5, 1),
-    "XD1L": ("n", "L1", "L1", "VSS", 1.5, 0.5, 1),
-    "XX1H": ("n", "H1", "L1", "VSS", 1, 0.5, 1),
-    "XX1L": ("n", "L1", "H1", "VSS", 1, 0.5, 1),
-    "XP2H": ("p", "H2", "L1", "S2", 5, 0.5, 1),
-    "XP2L": ("p", "L2", "H1", "S2", 5, 0.5, 1),
-    "XD2H": ("n", "H2", "H2", "VSS", 1.5, 0.5, 1),
-    "XD2L": ("n", "L2", "L2", "VSS", 1.5, 0.5, 1),
-    "XX2H": ("n", "H2", "L2", "VSS", 1, 0.5, 1),
-    "XX2L": ("n", "L2", "H2", "VSS", 1, 0.5, 1),
-    "XP3H": ("p", "H3", "L2", "S3", 5, 0.5, 1),
-    "XP3L": ("p", "L3", "H2", "S3", 5, 0.5, 1),
-    "XD3H": ("n", "H3", "H3", "VSS", 1.5, 0.5, 1),
-    "XD3L": ("n", "L3", "L3", "VSS", 1.5, 0.5, 1),
-    "XX3H": ("n", "H3", "L3", "VSS", 1, 0.5, 1),
-    "XX3L": ("n", "L3", "H3", "VSS", 1, 0.5, 1),
-    "XOH": ("n", "P0", "H3", "VSS", 0.75, 0.5, 1),
-    "XOL": ("n", "O1", "L3", "VSS", 0.75, 0.5, 1),
-    "XPD": ("p", "P0", "P0", "VDD", 4, 1, 1),
-    "XPO": ("p", "O1", "P0", "VDD", 4, 1, 1),
-    "XI1N": ("n", "O2", "O1", "VSS", 1, 0.45, 1),
-    "XI1P": ("p", "O2", "O1", "VDD", 3, 0.4, 1),
-    "XSP": ("p", "SP", "IB", "VDD", 4, 2, 1),
-    "XSWP": ("p", "O3", "O2", "SP", 1, 0.4, 1),
-    "XSWN": ("n", "O3", "O2", "SN", 1, 0.45, 1),
-    "XSN": ("n", "SN", "VBN", "VSS", 2, 2, 1),
-    "XCN": ("n", "VSS", "O3", "VSS", 2, 2, 1),
-    "XCP": ("p", "VDD", "O3", "VDD", 2, 2, 1),
-    "XI3N": ("n", "O4", "O3", "VSS", 1, 0.45, 1),
-    "XI3P": ("p", "O4", "O3", "VDD", 3, 0.4, 1),
-    "XI4N": ("n", "CMP", "O4", "VSS", 4, 0.45, 1),
-    "XI4P": ("p", "CMP", "O4", "VDD", 8, 0.4, 2),
-    "DUMP1": ("p", "S1", "S1", "S1", 5, 0.5, 1),
-    "DUMP2": ("p", "S2", "S2", "S2", 5, 0.5, 1),
-    "DUMP3": ("p", "S3", "S3", "S3", 5, 0.5, 1),
-    "DUMN": ("n", "VSS", "VSS", "VSS", 1.5, 0.5, 1),
-}
-
-# MIM caps: name: (top plate, bottom plate, w um, l um)
-CAPS = {
-    "XCS1": ("SN1", "VSS", 2.5, 2.5),
-    "XCT1": ("TP1", "VSS", 6, 6),
-}
-
-DEVICES = dict(DRIVER, **COMPARATOR)
+DEVICES = {**DRIVER, **COMPARATOR, **SEGMENTS, **DUMMIES}
 
 # comparator: one row under the gate driver with a channel of its own above it, segments in
 # signal order; SPINES is the gap where the supply and CMP spines come down to that channel
@@ -131,6 +95,30 @@ ROWS = [
     ("p", "VDD", ["XB2P", "XA2P"]),
 ]
 LEG_ROW = 3
+
+# every cell device drawn with all its fingers, and nothing else
+expected = {name: device[6] for cell in (LEG, DRIVER, COMPARATOR) for name, device in cell.items()}
+expected.update(dict.fromkeys(CAPS, 1))
+if len(expected) < len(LEG) + len(DRIVER) + len(COMPARATOR) + len(CAPS):
+    raise ValueError("a device name is used in more than one cell")
+drawn, unknown = Counter(), []
+for name, unit in LEG_UNIT_FINGERS.items():
+    if name in LEG:
+        drawn[name] += LEG[name][6] // unit * unit
+    else:
+        unknown.append(name)
+for kind, bulk, items in ROWS + [segment for segment in COMPARATOR_ROW if segment != "SPINES"]:
+    for item in items:
+        if kind == "c" and item in CAPS:
+            drawn[item] += 1
+        elif kind != "c" and item in DEVICES:
+            drawn[item] += DEVICES[item][6]
+        else:
+            unknown.append(item)
+wrong = [name for name in expected if drawn[name] != expected[name]]
+if unknown or wrong:
+    raise ValueError("layout and cells disagree: drawn but not in the cells %s; in the cells but "
+                     "not drawn with all fingers %s" % (sorted(set(unknown)), wrong))
 
 # supply and gate nets that reach the leg get wide spines; the weak sense nodes get room
 WIDE = {"VDD": 1.6, "VSS": 1.6, "GP": 1.6, "GN": 1.6}

@@ -28,51 +28,81 @@ The picture is made by layout/core_png.py from the GDS that layout/core.py draws
 
 ## Results
 
-Every figure below names its run; all were made on 2026-12-23 from this landing's circuits, with
-the core extracted (C only, fingers merged) in both polarities. cal: `bash .ci/run` on a clean
-clone, stopped during mc once the mc bench's 10 min time-out was found too short (now 40 min).
-mc, eff, cal_tone and integrator_ac: `signoff sim signoff/backphasedriver.toml mc eff cal_tone
-integrator_ac --samples 30 -j 8` on the same files. Dead time: `signoff run signoff/core.toml`
-(DRC 0, LVS match, core 65,323 um2, 3,951 fF of wiring).
+Every figure below names its run. All runs were made on 2026-12-23 on this landing's circuits, with
+the core extracted (C only, fingers merged) in both polarities, at one thread a run on 8 cores.
+"signoff run" is `signoff run signoff/backphasedriver.toml -j 8` followed by `signoff run
+signoff/core.toml` (05:07 to 06:04), which runs the same rows as CI; "signoff sim" runs name their
+bench and corners.
 
 | Corner | code chosen | cal time, us | trimmed fsw, kHz | idle, mA | efficiency at M = 0.5, % | vmax cal / eff, V | dead time rise / fall, ns |
 |---|---|---|---|---|---|---|---|
-| tt (3.3 V, 27 C) | 6 | 139.7 | 296.11 | 0.542 | 91.94 | 3.49 / 4.72 | 4.28 / 3.93 |
-| slow_cold (ss, 2.7 V, -20 C) | 3 | 139.0 | 294.95 | 0.515 | 91.08 | 2.89 / 4.06 | 5.44 / 4.93 |
-| slow_hot (ss, 2.7 V, 85 C) | 1 | 129.8 | 290.18 | 0.515 | 90.04 | 2.87 / 4.10 | 7.01 / 6.90 |
-| fast_cold (ff, 3.6 V, -20 C) | 13 | 126.6 | 295.48 | 0.561 | 92.82 | 3.80 / 4.95 | 3.17 / 2.59 |
+| tt (3.3 V, 27 C) | 6 | 139.74 | 296.11 | 0.542 | 91.94 | 3.49 / 4.71 | 4.28 / 3.93 |
+| slow_cold (ss, 2.7 V, -20 C) | 3 | 139.06 | 294.95 | 0.515 | 91.08 | 2.89 / 4.06 | 5.44 / 4.93 |
+| slow_hot (ss, 2.7 V, 85 C) | 1 | 129.84 | 290.18 | 0.515 | 90.04 | 2.87 / 4.10 | 7.01 / 6.90 |
+| fast_cold (ff, 3.6 V, -20 C) | 13 | 126.61 | 295.48 | 0.561 | 92.82 | 3.80 / 4.95 | 3.17 / 2.59 |
 | limit | | <= 150 | 276 to 324 (284 to 314 aimed) | <= 1.0 (tt) | >= 80 | VDD + 0.8 | 2 to 8 |
 
-All four cal runs end locked in phase (start_lock), with the idle window opening 50 us after DONE.
-Mismatch at slow_cold, 30 fixed seeds at the typical code 6: 29 samples lock, with a gap of
-at most 0.010 %, a phase of at most 3.64 % and an offset of at most 11.89 mV (limits 0.5 %, 5 % and
-20 mV), at 271.9 to 281.2 kHz. Sample 23 stops with 'timestep too small' at 154 us on node ibias,
-so the three mismatch rows are not measured and stand on the pending list. cal_tone at tt chooses
-code 6, the idle run's code, in 138.3 us. The integrator's phase margin is 60.7 to 71.5 deg over
-the four corners.
+signoff run. All four cal runs end locked in phase (start_lock), with the idle window opening 50 us
+after DONE. cal_tone at tt chooses code 6, the idle run's code, in 138.33 us. The integrator's phase
+margin is 60.65 to 71.55 deg over the four corners. vmax in eff stays beyond VDD + 0.8 V at every
+corner (device_voltage on the pending list).
 
-The loop delay td and its parts, in ns (block benches on the schematic, signoff sim runs of
-2026-12-22; the comparator at the idle ramp of 0.2 V/us, the driver and leg hard-switched, the
-integrator's excess phase at 300 kHz as time). The drawn comparator is slower: 26.6 / 25.6 ns at
-tt, 24.9 / 23.3 at slow_hot, 27.5 / 26.7 at fast_cold (rise / fall, extracted core, a scratch
-bench of VINT to CMP and OUT that was not kept), against 23.7 / 23.3 ns on the schematic at tt.
+Mismatch at slow_cold, 30 fixed seeds at the typical code 6 (`signoff sim
+signoff/backphasedriver.toml mc --corner slow_cold --samples 30`, 5 ns step cap): all 30 samples
+lock, with a gap of at most 0.0063 %, a phase of at most 4.92 % (sample 25, against the 5 % of the
+lock test) and an offset of at most 10.85 mV (limits 0.5 % and 20 mV), at 271.27 to 282.15 kHz.
+In the signoff run, at the 10 ns cap it then had, sample 9 stopped with 'timestep too small' on
+node ibias at 118.5 us and the other 29 locked (design notes); CI runs mc at 5 ns.
 
-| Corner | comparator | driver and leg | integrator | td | untrimmed fsw at code 6, kHz (schematic, settled mc) |
+cal over six mismatch samples at slow_cold (`signoff sim signoff/backphasedriver.toml cal --corner
+slow_cold --samples 6`): every sample chose code 3, as the nominal run did, in 138.23 to 139.79 us,
+with trimmed fsw 291.71 to 297.55 kHz, all locked; the differential DC under HOLD (hold_dc_mv) is
+0.82, 17.6, 23.1, 36.2, 53.9 and 22.8 mV for samples 4, 2, 3, 5, 1 and 6, from F_P - F_N of 0.05 to
+3.35 mV.
+
+The crossings (tests/crossings.toml, outside CI; `signoff sim tests/crossings.toml cal` and `mc` at
+each): calibration holds the trimmed fsw inside the aimed 284 to 314 kHz at every one.
+
+| Crossing | code chosen | cal time, us | trimmed fsw, kHz | idle, mA | vmax cal, V | untrimmed fsw at code 6, kHz |
+|---|---|---|---|---|---|---|
+| slow_cold_high (ss, 3.6 V, -20 C, wcs passives) | 2 | 126.61 | 296.20 | 0.548 | 3.80 | 267.97 |
+| fast_hot_low (ff, 2.7 V, 85 C, bcs passives) | 11 | 128.02 | 297.57 | 0.526 | 2.86 | 329.97 |
+| slow_hot_bcs (ss, 2.7 V, 85 C, bcs passives) | 11 | 129.27 | 292.39 | 0.518 | 2.87 | 324.24 |
+| fast_cold_wcs (ff, 3.6 V, -20 C, wcs passives) | 2 | 139.79 | 298.44 | 0.559 | 3.80 | 269.88 |
+
+The anti-phase start (antiphase: a 300 kHz drive in anti-phase from 12 to 45 us, then idle, judged
+on edges after 140 us of a 200 us run; `signoff sim ... antiphase` at each corner) locks at every
+corner: phase 0.036, 0.074, 0.213 and 0.025 % and gap 0.00004, 0.0002, 0.0033 and 0.00003 % at tt,
+slow_cold, slow_hot and fast_cold, at 296.37, 274.37, 256.19 and 340.14 kHz.
+
+The loop delay td and its parts, in ns (block benches on the schematic: `signoff sim ...
+comparator_delay core_delay integrator_ac --schematic` at each corner and crossing; the comparator
+at the idle ramp of 0.2 V/us, the driver and leg hard-switched, the integrator's excess phase at
+300 kHz as time), and the untrimmed fsw at the typical code 6 (mc with no mismatch, 170 us at a
+10 ns step cap, edges after 120 us, extracted core; `signoff sim ... mc --samples 0` at each).
+
+| Corner | comparator | driver and leg | integrator | td | untrimmed fsw at code 6, kHz |
 |---|---|---|---|---|---|
-| tt | 25.58 | 3.48 | 2.67 | 31.73 | 300.75 |
-| slow_cold | 21.57 | 4.30 | 2.66 | 28.53 | not settled: stopped at 123.5 us |
-| slow_hot | 22.90 | 5.63 | 3.43 | 31.96 | 265.04 |
-| fast_cold | 27.04 | 2.52 | 2.11 | 31.67 | 341.24 |
+| tt | 25.58 | 3.48 | 2.67 | 31.72 | 296.42 |
+| slow_cold | 21.57 | 4.30 | 2.66 | 28.53 | 274.40 |
+| slow_hot | 22.90 | 5.64 | 3.43 | 31.97 | 256.12 |
+| fast_cold | 27.04 | 2.52 | 2.11 | 31.67 | 340.21 |
+| slow_cold_high | 26.06 | 3.24 | 2.62 | 31.91 | 267.97 |
+| fast_hot_low | 23.64 | 4.44 | 2.77 | 30.85 | 329.97 |
+| slow_hot_bcs | 22.90 | 5.31 | 2.88 | 31.09 | 324.24 |
+| fast_cold_wcs | 27.04 | 2.65 | 2.52 | 32.21 | 269.88 |
 
-The untrimmed figures are from 67 um bank units; the landed bank has 64 um units. slow_hot td /
-fast_cold td is 1.01. At the crossings (tests/crossings.toml, block benches once, 2026-12-22) the
-extracted core's dead time is 3.53 to 6.86 ns and the integrator's phase margin 57.1 to 72.2 deg;
-cal has not been run at the crossings.
+slow_hot td / fast_cold td is 1.01. The drawn comparator is slower than its schematic: 26.6 / 25.6
+ns at tt, 24.9 / 23.3 at slow_hot, 27.5 / 26.7 at fast_cold (rise / fall, extracted core, a scratch
+bench of VINT to CMP and OUT run on 2026-12-22 and not kept), against 23.7 / 23.3 ns on the
+schematic at tt. At the crossings the extracted core's dead time is 2.77 to 6.86 ns (`signoff sim
+tests/crossings.toml core_deadtime`) and the integrator's phase margin 57.11 to 72.23 deg
+(integrator_ac there).
 
-Run time, one thread a run on a machine loaded by eight parallel runs: cal 12.0 to 16.2 min, an
-mc sample 10.3 to 11.6 min, against the plan's 6 and 1.5 min. The four cal runs took 16 min of
-wall time and the 30 mc samples, four eff runs, cal_tone and integrator_ac 50 min on 8 cores, so a
-whole CI run takes about 70 min, over the 30 min aimed at.
+Run time: the signoff run took 56.7 min of wall time and 348 CPU-minutes on 8 cores, against the
+30 min aimed at (run_budget on the pending list). Inside it a cal run took 12 to 16 min and an mc
+sample 9 to 12 min at one thread on the loaded machine. The clean-clone CI run of the landing before
+this one took 3240 s.
 
 ## Commands
 

@@ -85,6 +85,29 @@ its edge times back.
   0.1 % by 85 us at tt and 122 us at slow_hot (code 6, no mismatch, 200 us runs). Fix: mc and eff run
   to 170 us and judge only edges after 120 us, which leaves the final ten periods of a 230 kHz loop
   inside the settled part; a run with fewer periods there fails.
+- The whole CI run took 3240 s on 8 cores against the 30 min aimed at (clean-clone run of the
+  landing before this one). Attempts, each run at tt on an idle mc-like deck of 120 us judged after
+  80 us unless said: (1) the TSTEP cap removed (above), which took mc from 4.7 to about 1.2 min at one
+  thread on an idle machine but left 10 to 16 min with eight runs in parallel on the extracted core;
+  (2) the 19.2 MHz clock as a d_osc source, which left cal's step density at that of a run with no
+  logic; (3) the extracted core's 1396 MOS fingers merged into 74 devices (backphasedriver/fingers.py),
+  since each PSP instance carries seven internal nodes; (4) the solver: gear 271 s, 40193 points,
+  295.733 kHz; trap 212 s, 31311 points, 295.542 kHz (-0.065 %); trtol = 10 238 s, 295.911 kHz
+  (+0.06 %); chgtol = 1e-13 stopped at 24 us; none adopted, each moves figures or convergence for at
+  most a quarter of the time; (5) shorter runs, ruled out by the settling: the loop's first edge
+  comes at 24 us at tt and the oscillation's amplitude then relaxes (F from 0.54 to 0.205 V peak to
+  peak, VINT from 1.0 to 0.17 V, fsw from 122 to 295.7 kHz between 24 and 95 us) with a constant of
+  7 to 10 us, near (RfbA || RfbB) Cfb, and the 29 stored mismatch runs moved their offsets by up to
+  0.5 mV between windows ending at 130 and at 170 us. About 80 % of the time points lie within 20 ns
+  of an output edge, at steps of 1 to 100 ps, at about 2 ms a Newton iteration. The run budget
+  stays on the pending list with its best figure.
+- antiphase at slow_hot read locked = 0 (gap 0.80 %, phase 2.13 %, offset 11.3 mV over its final
+  ten periods; signoff sim, 2026-12-23, 120 us run judged after 60 us); slow_cold locked (phase
+  0.99 %). Cause: the run was too short, not the coupling: edge by edge, the phase error after the
+  anti-phase drive ends at 45 us falls 8, 15, 11, 6, 2.4, 0.7, 0.25, 0.17 % between 65 and 115 us
+  while the period still grows by 1 % in 8 us. Fix: the run ends at 200 us and only edges after
+  140 us are judged, 95 us after the drive, as mc judges edges 96 us after the loop's start. All four
+  corners then lock, at the untrimmed mc's fsw within 0.03 % (README).
 
 ## Device voltage at the output (eff at tt, 2026-12-22)
 - vmax_v reads 4.71 V at tt (VDD + 1.41 V). Traced on eff.raw: the term is the Vds of the leg device
@@ -94,8 +117,26 @@ its edge times back.
   -0.80 V, for the whole dead time; the excess beyond that lasts 0.5 to 1 ns at each commutated
   edge (0.2 to 0.4 ns per us of run beyond 0.8 V) and peaks as the output slews at about 9 V/ns.
   A first guess, the charge of the turning-off PMOS, was wrong: with the last inverters of the
-  turn-off edges at a third of their width, vmax rose to 4.99 V. The cause is not found yet, so the
-  device-voltage item stays on the pending list with its figure.
+  turn-off edges at a third of their width, vmax rose to 4.99 V.
+- The spike was then reproduced on one leg NMOS (w = 2600u, the cell's junction areas, gate held at
+  0 V by an ideal source, 5 pF on the drain, a 55 mA step into the drain in 0.1 ns; scratch deck,
+  2026-12-23, not kept): the drain falls to -1.22 V and settles at -0.79 V, as in eff. With the gate
+  tied to the drain the same device reads -0.74 V at 0.1 mA, -1.20 V at 2 mA and -11.9 V at 55 mA.
+  Cause: the kit's hv junction card has a small saturation current and linearises the junction above
+  IMAX (about 2 mA an instance), so in simulation the leg's body diode carries almost none of the
+  load current; the clamp is the off device's own channel in reverse conduction, and its Vgs has
+  to overshoot while the pin slews at about 5 V/ns. The peak falls with the slew: -1.06, -0.94 and
+  -0.86 V with 10, 20 and 40 pF on the drain, and -1.02 V with a 2 ns current ramp. No fix is taken
+  yet. A pin capacitor large enough (about 40 pF a pin) costs about 27,000 um2 of MIM for the pair
+  and lengthens the commutation against the 2.6 ns dead time at fast_cold, and it would answer a
+  weakness of the model card rather than of the circuit; the item stays on the pending list with
+  its figure.
+- The kit's Schottky diode as a clamp, on the same single-device deck (leg NMOS, gate at 0 V, 5 pF,
+  55 mA step in 0.1 ns, tt; scratch decks, 2026-12-23, not kept): schottky_nbl1 from VSS to the
+  drain, l = 1u w = 0.3u, holds the drain at -0.60 V peak and -0.58 V settled with Nx = 300, and at
+  -0.42 V with Nx = 1000, against -1.17 V and -0.78 V without. That is a fix for the next change of
+  the leg (a clamp from each output to each rail, drawn with the core); it was not built here,
+  since every whole-driver run would have to be made again.
 
 ## Core layout (layout/core.py; signoff run signoff/core.toml, 2026-12-22)
 - DRC NW.e1: the n-well must enclose a well tap by 0.62 um inside thick oxide. Fix: 0.8 um.
@@ -191,6 +232,24 @@ its edge times back.
   about 10 min each on the loaded machine against the bench's 10 min time-out. Fix: mc and eff may
   run 40 min.
 - Mismatch sample 23 of mc at slow_cold stopped with 'timestep too small' at 154 us on node ibias at
-  the 10 ns step cap, on the extracted core; the other 29 samples ran. Cause not traced yet: every
-  such stop so far names ibias, the integrator's probe branch or OUTP, at -20 C most often. The
-  mismatch rows stay on the pending list until it is found.
+  the 10 ns step cap, on the extracted core; the other 29 samples ran. At 154 us the node's waveform
+  is smooth, the stop came back at the same time with gmin = 1e-11, and the run went through with a
+  5 ns cap (273 kHz, locked): a Newton failure at a node held only by a diode-connected gate and
+  the bench's 2 pF, not a circuit that misbehaves. A fast reproducer: mc at tt with chgtol = 1e-13
+  stops at 24.09 us on ibias; with the diode split into two single devices it stops at 24.08 us; with
+  a 2 pF MIM from IBIAS to VSS in the bias cell it runs through 40 us (scratch decks, 2026-12-23).
+  Fix: that MIM in cells/bias.spice, the usual decoupling of a shared mirror gate (its effect on the
+  comparators' kick-back was not measured). Sample 23 then ran to 170 us at 10 ns: 273.07 kHz, gap
+  0.0001 %, phase 0.27 %, offset 0.69 mV, locked (ngspice on signoff's deck of that sample,
+  2026-12-23), and mc at tt moved by under 0.01 kHz (296.42 kHz before and after, signoff sim).
+- With that MIM, the signoff run's mc (2026-12-23) ran sample 23 but stopped sample 9 with
+  'timestep too small' at 118.514 us on ibias; the same sample had run before the MIM. Sample 9
+  stopped at the same time again in a rerun, and with gmin = 1e-10; it ran through 125 us with
+  any of a 5 ns step cap, a 10 pF MIM, abstol = 1e-11, vntol = 1e-5, chgtol = 1e-15 or the diode as
+  two devices (scratch decks from signoff's, 2026-12-23). So the stop is one rare state that a given
+  trajectory meets, not a weakness of the bias: any change moves it to another sample or away.
+  A likely reading, not checked: once the step is cut, C/h at ibias grows until rounding in the
+  node's current residual exceeds abstol, so the run cannot recover there. Fix taken: a 5 ns step cap in mc, whose figures
+  were already shown to move by under 0.04 % against 10 ns, for about a fifth more run time.
+  With the 5 ns cap all 30 samples ran and locked (signoff sim mc --samples 30, 2026-12-23;
+  sample 1: 276.316 against 276.287 kHz at 10 ns, offset 10.848 against 10.840 mV).
