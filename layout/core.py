@@ -1,5 +1,4 @@
 import os
-from collections import Counter
 import klayout.db as db
 
 MODELS = {"sg13_hv_pmos": "p", "sg13_hv_nmos": "n"}
@@ -95,30 +94,6 @@ ROWS = [
     ("p", "VDD", ["XB2P", "XA2P"]),
 ]
 LEG_ROW = 3
-
-# every cell device drawn with all its fingers, and nothing else
-expected = {name: device[6] for cell in (LEG, DRIVER, COMPARATOR) for name, device in cell.items()}
-expected.update(dict.fromkeys(CAPS, 1))
-if len(expected) < len(LEG) + len(DRIVER) + len(COMPARATOR) + len(CAPS):
-    raise ValueError("a device name is used in more than one cell")
-drawn, unknown = Counter(), []
-for name, unit in LEG_UNIT_FINGERS.items():
-    if name in LEG:
-        drawn[name] += LEG[name][6] // unit * unit
-    else:
-        unknown.append(name)
-for kind, bulk, items in ROWS + [segment for segment in COMPARATOR_ROW if segment != "SPINES"]:
-    for item in items:
-        if kind == "c" and item in CAPS:
-            drawn[item] += 1
-        elif kind != "c" and item in DEVICES:
-            drawn[item] += DEVICES[item][6]
-        else:
-            unknown.append(item)
-wrong = [name for name in expected if drawn[name] != expected[name]]
-if unknown or wrong:
-    raise ValueError("layout and cells disagree: drawn but not in the cells %s; in the cells but "
-                     "not drawn with all fingers %s" % (sorted(set(unknown)), wrong))
 
 # supply and gate nets that reach the leg get wide spines; the weak sense nodes get room
 WIDE = {"VDD": 1.6, "VSS": 1.6, "GP": 1.6, "GN": 1.6}

@@ -28,7 +28,7 @@ The picture is made by layout/core_png.py from the GDS that layout/core.py draws
 
 ## Results
 
-Every figure below names its run. All runs were made on 2026-12-23 on this landing's circuits, with
+Every figure below names its run. Runs were made on 2026-12-23 unless a date is given, on this landing's circuits, with
 the core extracted (C only, fingers merged) in both polarities, at one thread a run on 8 cores.
 "signoff run" is `signoff run signoff/backphasedriver.toml -j 8` followed by `signoff run
 signoff/core.toml` (05:07 to 06:04), which runs the same rows as CI; "signoff sim" runs name their
@@ -42,7 +42,7 @@ bench and corners.
 | fast_cold (ff, 3.6 V, -20 C) | 13 | 126.61 | 295.48 | 0.561 | 92.82 | 3.80 / 4.95 | 3.17 / 2.59 |
 | limit | | <= 150 | 276 to 324 (284 to 314 aimed) | <= 1.0 (tt) | >= 80 | VDD + 0.8 | 2 to 8 |
 
-signoff run. All four cal runs end locked in phase (start_lock), with the idle window opening 50 us
+The table and this paragraph come from the signoff run. All four cal runs end locked in phase (start_lock), with the idle window opening 50 us
 after DONE. cal_tone at tt chooses code 6, the idle run's code, in 138.33 us. The integrator's phase
 margin is 60.65 to 71.55 deg over the four corners. vmax in eff stays beyond VDD + 0.8 V at every
 corner (device_voltage on the pending list).
@@ -99,8 +99,9 @@ schematic at tt. At the crossings the extracted core's dead time is 2.77 to 6.86
 tests/crossings.toml core_deadtime`) and the integrator's phase margin 57.11 to 72.23 deg
 (integrator_ac there).
 
-Run time: the signoff run took 56.7 min of wall time and 348 CPU-minutes on 8 cores, against the
-30 min aimed at (run_budget on the pending list). Inside it a cal run took 12 to 16 min and an mc
+Run time: the signoff run took 56.7 min of wall time and 348 CPU-minutes on 8 cores, and the
+clean-clone `bash .ci/run` of commit fdfb3bb (mc at 5 ns) 56.6 min and 404 CPU-minutes, against
+the 30 min aimed at (run_budget on the pending list). Inside it a cal run took 12 to 16 min and an mc
 sample 9 to 12 min at one thread on the loaded machine. The clean-clone CI run of the landing before
 this one took 3240 s.
 

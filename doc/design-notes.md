@@ -238,8 +238,9 @@ its edge times back.
   the bench's 2 pF, not a circuit that misbehaves. A fast reproducer: mc at tt with chgtol = 1e-13
   stops at 24.09 us on ibias; with the diode split into two single devices it stops at 24.08 us; with
   a 2 pF MIM from IBIAS to VSS in the bias cell it runs through 40 us (scratch decks, 2026-12-23).
-  Fix: that MIM in cells/bias.spice, the usual decoupling of a shared mirror gate (its effect on the
-  comparators' kick-back was not measured). Sample 23 then ran to 170 us at 10 ns: 273.07 kHz, gap
+  First fix: that MIM in cells/bias.spice, the usual decoupling of a shared mirror gate (its effect
+  on the comparators' kick-back was not measured); the next note shows that it moved the stop
+  rather than removed it, and it is kept only as decoupling. Sample 23 then ran to 170 us at 10 ns: 273.07 kHz, gap
   0.0001 %, phase 0.27 %, offset 0.69 mV, locked (ngspice on signoff's deck of that sample,
   2026-12-23), and mc at tt moved by under 0.01 kHz (296.42 kHz before and after, signoff sim).
 - With that MIM, the signoff run's mc (2026-12-23) ran sample 23 but stopped sample 9 with
