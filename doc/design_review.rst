@@ -227,9 +227,13 @@ runs of 2026-12-23 are on the circuits of this landing, with the core extracted 
        slower turn-off edge made it worse (4.99 V), and a pin capacitor would need about 40 pF a
        pin (still -0.86 V on the single device) and answer the model card rather than the circuit.
        The kit's Schottky diode (schottky_nbl1, Nx = 300) from VSS to the pin clamps the single
-       device at -0.60 V; it is to be built into the leg with the next layout change.
+       device at -0.60 V. Built as clamps from each output to each rail and drawn with the core,
+       it brings eff vmax within VDD + 0.8 V at every corner (4.31 V at fast_cold), but mismatch
+       sample 25 then crosses the 5 % lock test (5.05 %), so the clamps wait for a stronger
+       coupling and are not merged.
      - eff at tt, eff.raw read edge by edge, and the single-device scratch decks (design notes);
-       the device_voltage item on the pending list with its figure.
+       signoff run of both configurations with the clamps (2026-12-23, design notes); the
+       device_voltage item on the pending list with its figure.
    * - V8
      - backphasedriver/sim.py rebuilt signoff's corner header, a runner of the project's own.
      - low

@@ -137,6 +137,32 @@ its edge times back.
   -0.42 V with Nx = 1000, against -1.17 V and -0.78 V without. That is a fix for the next change of
   the leg (a clamp from each output to each rail, drawn with the core); it was not built here,
   since every whole-driver run would have to be made again.
+- The clamps built (branch schottky-clamp, commit 7c32f00, not merged): three 10 x 10 arrays of
+  the kit's schottky PCell from each output to each rail, drawn under the leg's nmos units and over
+  its pmos units, Metal3 straps into the leg's Metal4 stripes, and contacts added along the top and
+  bottom of each tie ring (DRC LU.d1 found 6 um without one). A schematic with Nx = 10 Ny = 10 was
+  read by LVS as 10 units against the 100 drawn, so the schematic gives each array as Nx = 100,
+  Ny = 1, which simulates with the same area and series resistance. Magic can't extract the
+  kit's schottky, so it extracts a copy of the layout without the clamps and the clamps' lines are
+  put back into the extracted netlist; LVS of the whole core runs through the kit's KLayout deck.
+  signoff run signoff/core.toml passed (DRC 0, LVS match, dead time 2.59 ns at worst), and the core
+  grew to 78,127 um2. In signoff run signoff/backphasedriver.toml (2026-12-23, 10:15 to 11:12) eff
+  vmax fell to 4.01, 3.39, 3.36 and 4.31 V at tt, slow_cold, slow_hot and fast_cold, inside VDD +
+  0.8 V at every corner, with efficiency 91.72, 91.12, 89.78 and 92.70 %. cal chose the same codes
+  (6, 3, 1, 13) at 290.45 to 296.19 kHz, and the idle current at tt rose from 0.542 to 0.622 mA.
+  The crossings chose the same codes (2, 11, 11, 2) at 292.67 to 298.47 kHz (signoff sim
+  tests/crossings.toml cal).
+- The same run failed mc_lock: mismatch sample 25 at slow_cold reads a phase of 5.05 % against the
+  5 % of the lock test (4.92 % before the clamps), with a gap of 0.0067 %. Read edge by edge, its
+  phase rises with the period's settling (4.29 % at 97 us, 4.94 % at 125 us, 5.07 % at 157 us), so
+  it is a static phase error from the p-n mismatch and not a run that ended early. Cause: the
+  coupling leaves sample 25 with almost no margin, and any small change of the output node moves
+  it across the test. The clamps are therefore not merged; the fix is a stronger coupling (a
+  smaller Rk, with Rin raised to keep the gain at 2), sized from the lock range against the 3-sigma
+  p-n mismatch, which every whole-driver run then has to show again. Sample 25 on signoff's deck
+  with the clamps (ngspice by hand, 2026-12-23, Rin not yet matched to the gain): Rk/2 of 42.9 k
+  gives a phase of 4.29 % and Rk/2 of 32.2 k 3.08 %, so the phase goes about as Rk, and fsw moves
+  from 282.05 to 280.73 and 278.57 kHz, so the bank's centre has to be checked again with it.
 
 ## Core layout (layout/core.py; signoff run signoff/core.toml, 2026-12-22)
 - DRC NW.e1: the n-well must enclose a well tap by 0.62 um inside thick oxide. Fix: 0.8 um.
