@@ -4,6 +4,10 @@
 #   make corners    cal and eff at every corner
 #   make mc VDD=2.7 the fixed-seed mismatch samples at the corner of that supply (2.7: slow_cold)
 #   make blocks     the block benches at every corner, on the schematics
+#   make eff-sweep  efficiency against modulation index at tt and slow_hot
+#   make model-sweep  the model's fsw against code and THD against level at every corner
+#   make plots      the datasheet's curves from the committed figures in doc/results
+#   make flow       cal_ctrl through the stock OpenROAD flow, routed, with its violations and slack
 #   make core       the core's layout, its DRC, LVS and extraction, and the core's own sign-off
 #   make test       unit tests, the logic testbench, signoff run on every configuration, pending list
 SHELL := /bin/bash
@@ -17,9 +21,10 @@ JOBS ?= $(shell nproc)
 VDD ?= 2.7
 MC_CORNER := $(if $(filter 2.7,$(VDD)),slow_cold,$(if $(filter 3.3,$(VDD)),tt,$(if $(filter 3.6,$(VDD)),fast_cold,unknown)))
 SAMPLES ?= 30
+INDICES ?= 0.1,0.25,0.5,0.75,0.9
 BLOCKS := integrator_ac comparator_delay core_delay leg_ron bias_dc level_shift
 
-.PHONY: all venv typ corners mc blocks test clean
+.PHONY: all venv typ corners mc blocks eff-sweep model-sweep plots flow test clean
 all: venv build/cal_ctrl/cal_ctrl.vvp build/extracted/core_fingers.spice
 
 venv: .venv/stamp
@@ -54,6 +59,18 @@ mc: all
 
 blocks: all
 	$(SIM) $(BLOCKS) --corner $(CORNERS) --samples 0 --schematic -j $(JOBS) --out run/blocks
+
+eff-sweep: all
+	$(SIM) eff --corner tt,slow_hot --at index=$(INDICES) --samples 0 -j $(JOBS) --out run/eff-sweep
+
+model-sweep: venv
+	$(PY) -m backphasedriver.plots sweep
+
+plots: venv
+	$(PY) -m backphasedriver.plots plots
+
+flow:
+	flow/run.sh
 
 test: all
 	$(PY) -m pytest -q tests

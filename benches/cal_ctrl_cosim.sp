@@ -23,16 +23,17 @@ Bsense sense 0 V = v(vddd) * 0.5 * (1 + tanh(100 * sin(2 * pi * v(ph))))
 * logic and bridges
 Aadc [sense rst_n] [d_sense d_rst_n] adc_vddd
 .model adc_vddd adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p
-Acal [d_sense d_rst_n d_clk] [d_tick d_k10 d_k9 d_k8 d_k7 d_k6 d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 d_done d_hold d_c3 d_c2 d_c1 d_c0] cal_ctrl
+Acal [d_sense d_rst_n d_clk] [d_fault d_tick d_k10 d_k9 d_k8 d_k7 d_k6 d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 d_done d_hold d_c3 d_c2 d_c1 d_c0] cal_ctrl
 .model cal_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl/cal_ctrl.vvp"] delay=25n
-Adac [d_done d_hold d_c3 d_c2 d_c1 d_c0] [done hold c3 c2 c1 c0] dac_vddd
+Adac [d_fault d_done d_hold d_c3 d_c2 d_c1 d_c0] [fault done hold c3 c2 c1 c0] dac_vddd
 Acnt [d_k10 d_k9 d_k8 d_k7 d_k6 d_k5 d_k4 d_k3 d_k2 d_k1 d_k0] [k10 k9 k8 k7 k6 k5 k4 k3 k2 k1 k0] dac_vddd
 .model dac_vddd dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise=1n t_fall=1n
 Rdone done 0 1meg
 Rhold hold 0 1meg
+Rfault fault 0 1meg
 
 .control
-save v(ph) v(done) v(hold) v(rst_n) v(c3) v(c2) v(c1) v(c0) v(k10) v(k9) v(k8) v(k7) v(k6) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0)
+save v(ph) v(done) v(fault) v(hold) v(rst_n) v(c3) v(c2) v(c1) v(c0) v(k10) v(k9) v(k8) v(k7) v(k6) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0)
 tran 20n 200u
 let half = vddd / 2
 
@@ -54,6 +55,7 @@ foreach bit k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10
   let count = count + weight * floor(v($bit)[last] / vddd + 0.5)
   let weight = 2 * weight
 end
-print cal_time_us code count fsw_khz
+let watchdog = floor(v(fault)[last] / vddd + 0.5)
+print cal_time_us code count fsw_khz watchdog
 .endc
 .end

@@ -1,11 +1,11 @@
 eff: whole driver at the typical code, static input for a modulation index of 0.5
-.param vdd=2.7 vddd=1.08
+.param vdd=2.7 vddd=1.08 index=0.5
 .include harness.inc
 .include fixed_code.inc
 
-* VDD/4 differential at gain 2 puts VDD/2 across the bridge
-Vinp inp vcm pwl(0 0 10u {vdd/8})
-Vinn inn vcm pwl(0 0 10u {-vdd/8})
+* index x VDD/2 differential at gain 2 puts index x VDD across the bridge
+Vinp inp vcm pwl(0 0 10u {index*vdd/4})
+Vinn inn vcm pwl(0 0 10u {-index*vdd/4})
 
 .control
 save v(vdd) v(vcm) i(vvdd) i(vvcm) v(outp) v(outn) v(la) v(lm) v(lb) v(xdut.xp.xc.gp) v(xdut.xp.xc.gn) v(xdut.xn.xc.gp) v(xdut.xn.xc.gn)

@@ -273,3 +273,81 @@ runs of 2026-12-23 are on the circuits of this landing, with the core extracted 
        judged after 140 us.
      - antiphase at every corner (signoff sim, 2026-12-23): locked, phase at most 0.213 %, gap at
        most 0.0033 % over the final ten periods.
+   * - W1
+     - mc at slow_cold, code 6: the worst phase is 4.92 % (sample 25) against the 5 % of the lock
+       test, and 5.05 % with the Schottky clamps; rerun to 330 us it settles at 4.963 %.
+     - high
+     - Not built yet. The plan's fix is to shrink the P-N mismatch at its source, then raise the
+       coupling until the worst phase is at most 2.5 %. The model's lock range (R1) gives the
+       coupling's reach against mismatch.
+     - mc_lock row (met at 4.92 %); the lock range from the model bench, R1 above.
+   * - W2
+     - The leg written as one instance of 260 or 900 fingers linearises its body diode above the
+       kit's IMAX: 55 mA reads -11.93 V as one instance against -0.97 V per finger.
+     - high
+     - Not built yet: the leg as one line with ng = 1 and m equal to its finger count, then the
+       Schottky clamps.
+     - device_voltage on the pending list.
+   * - W3
+     - mc's 30 samples take about 300 of CI's 437 CPU-minutes.
+     - medium
+     - Not built yet: the dummy level shifter reduced to the load it presents, mc's length from the
+       settling of phase and offset.
+     - run_budget on the pending list.
+   * - W4
+     - RST_N released at 5 us, during the supply ramp: DONE 154.7 us after release (limit 150 us).
+     - high
+     - Not built yet. The watchdog added to the logic ends a search that sees no switching, but it
+       does not shorten a normal search. The datasheet states that RST_N is characterised for a
+       release after the supplies have settled.
+     - None yet.
+   * - W5
+     - IBIAS -20 % at slow_hot ends at code 0 and +20 % at fast_cold at code 15: the bank is used up.
+     - medium
+     - Not built yet. The datasheet states that calibration is characterised at 10 uA only.
+     - None yet.
+   * - W6
+     - cells/integrator.spice holds a 0 V source in its output path as the AC bench's probe.
+     - low
+     - Not built yet: the probe moves into the bench.
+     - integrator_ac, unchanged in figure once moved.
+   * - W7
+     - backphasedriver/fsw.py opens with a usage summary and points at plan findings; the plan's
+       run budgets were never near the measured run times.
+     - low
+     - Not built yet.
+     - Reading the file; README run times.
+   * - W8
+     - On a clean clone, make typ took 16.2 min, the README's fsw command fails in a fresh shell
+       without the venv, and the idle run prints an efficiency of 2.4e-13 %.
+     - low
+     - Not built yet.
+     - The README's commands in a fresh shell.
+   * - R21
+     - The noise gain with the T network is NG = 3 + 2c, 5 for the first cut, not 3.
+     - low
+     - The model's noise estimate uses NG = 1 + RfbA/(Rk/2) + Rt/Rin with the resistors at the
+       corner. See R9 for its figure.
+     - noise stretch row (model bench).
+   * - R22
+     - At NG = 7 the worst offset of 30 samples scales to about 15 mV.
+     - medium
+     - Not built yet: it applies once the coupling is raised (W1). At the present NG = 5 the worst
+       sample is 10.85 mV.
+     - offset row.
+   * - R23
+     - Per-finger diodes alone give about 4.65 V at fast_cold against 4.4 V.
+     - high
+     - Not built yet: the Schottky clamps become part of the core (W2).
+     - device_voltage on the pending list.
+   * - R24
+     - Halving Rk/2 leaves no margin with clamps, and scaling the feedback resistors needs Rk to
+       scale too.
+     - medium
+     - Not built yet: Rk is sized from a sweep with the clamps and the per-finger leg in place.
+     - mc phases.
+   * - R25
+     - Thirty minutes of CI needs about 240 CPU-minutes.
+     - medium
+     - Not built yet (W3).
+     - run_budget on the pending list.

@@ -5,7 +5,9 @@ KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 build/core/core.gds: layout/core.py cells/output_leg.spice cells/gate_driver.spice \
 		cells/comparator.spice
-	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
+	# the kit's PCell library writes its via code to a fixed file in /tmp, so two drawings at once
+	# corrupt each other: they take turns
+	$(KLAYOUT_ENV) flock /tmp/sg13g2_pycell.lock $(KLAYOUT) -zz -r layout/core.py
 
 doc/core_layout.png: build/core/core.gds layout/core_png.py
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core_png.py

@@ -8,14 +8,19 @@ module cal_ctrl #(
     parameter int MAX_FIRST  = 3,    // most counts of the first trial, which also waits out start-up
     parameter int MAX_COUNTS = 2,    // most counts of a later trial
     parameter int REACH_Q    = 2,    // the count's remaining move, in quarters of the last change
-    parameter int CW         = 11
+    parameter int CW         = 11,
+    // Cycles without a rising sense edge before the search ends at code 15 with fault: 53 us is
+    // twice the latest first edge after reset release (25 us) and thirteen periods at the slowest
+    // untrimmed fsw, and done then still comes within 150 us of reset release.
+    parameter int WATCHDOG   = 1024
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       sense,
     output logic [3:0] code,
     output logic       hold,
-    output logic       done
+    output logic       done,
+    output logic       fault
 );
 
     // reset release synchroniser
@@ -44,6 +49,7 @@ module cal_ctrl #(
     logic [CW-1:0] cnt;
     logic [CW-1:0] last_count;
     logic          last_valid;
+    logic [$clog2(WATCHDOG)-1:0] quiet;
 
     // A count can still move by REACH_Q quarters of the last change, either way: the loop settles
     // with about 10 us after start-up and after a code change, and a unit switched on dumps its
@@ -62,6 +68,15 @@ module cal_ctrl #(
     wire [3:0]    mask     = 4'b0001 << bitpos;
     wire [3:0]    kept     = keep ? code : (code & ~mask);
 
+    // watchdog
+    wire timeout = (state != S_DONE) && !rise && (quiet == WATCHDOG - 1);
+
+    always_ff @(posedge clk or negedge rst_q) begin
+        if (!rst_q)                       quiet <= '0;
+        else if (rise || state == S_DONE) quiet <= '0;
+        else                              quiet <= quiet + 1'b1;
+    end
+
     always_ff @(posedge clk or negedge rst_q) begin
         if (!rst_q) begin
             state      <= S_WAIT;
@@ -74,6 +89,13 @@ module cal_ctrl #(
             cnt        <= '0;
             last_count <= '0;
             last_valid <= 1'b0;
+            fault      <= 1'b0;
+        end else if (timeout) begin
+            code  <= 4'd15;
+            hold  <= 1'b0;
+            done  <= 1'b1;
+            fault <= 1'b1;
+            state <= S_DONE;
         end else begin
             case (state)
                 S_WAIT: begin

@@ -6,16 +6,17 @@ module cal_ctrl_cosim #(
     parameter integer MAX_COUNTS = 2
 ) (
     // One vector each way, since vlnggen reorders separate ports: din = {sense, rst_n, clk},
-    // dout = {tick, count[10:0], done, hold, code[3:0]}.
+    // dout = {fault, tick, count[10:0], done, hold, code[3:0]}.
     input  wire [2:0]  din,
-    output wire [17:0] dout
+    output wire [18:0] dout
 );
     wire [3:0] code;
-    wire       hold, done;
+    wire       hold, done, fault;
     reg        tick = 1'b0;
 
     cal_ctrl #(.MIN_COUNTS(MIN_COUNTS), .MAX_FIRST(MAX_FIRST), .MAX_COUNTS(MAX_COUNTS)) u_cal (
-        .clk(din[0]), .rst_n(din[1]), .sense(din[2]), .code(code), .hold(hold), .done(done));
+        .clk(din[0]), .rst_n(din[1]), .sense(din[2]), .code(code), .hold(hold), .done(done),
+        .fault(fault));
 
     // tick toggles at each closed count; it and the count are read from the logic by name, so
     // this wrapper is for simulation only
@@ -25,5 +26,5 @@ module cal_ctrl_cosim #(
             $display("cal_ctrl: %0.3f us code %0d count %0d", $realtime / 1.0e3, code, u_cal.cnt);
         end
 
-    assign dout = {tick, u_cal.last_count, done, hold, code};
+    assign dout = {fault, tick, u_cal.last_count, done, hold, code};
 endmodule

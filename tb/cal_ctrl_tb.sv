@@ -9,14 +9,17 @@ module cal_ctrl_tb;
     localparam int  NF       = 8;
     localparam int  NTAU     = 3;
     localparam int  NDUMP    = 2;
+    localparam int  WATCHDOG = 1024;
+    localparam real SPEC_MAX = 150.0e3;
 
     logic       clk = 1'b0;
     logic       rst_n;                      // x at time 0, so the first drive to 0 is a negedge
     logic       sense = 1'b0;
     wire  [3:0] code;
-    wire        hold, done;
+    wire        hold, done, fault;
 
-    cal_ctrl dut (.clk(clk), .rst_n(rst_n), .sense(sense), .code(code), .hold(hold), .done(done));
+    cal_ctrl dut (.clk(clk), .rst_n(rst_n), .sense(sense), .code(code), .hold(hold), .done(done),
+                  .fault(fault));
 
     always #(TCLK / 2.0) clk = ~clk;
 
@@ -50,6 +53,8 @@ module cal_ctrl_tb;
     // the transistor runs show as an overshoot of the count), and the excess decays with tau_us.
     real dump_frac;
     logic osc_on = 1'b0;
+    logic osc_stop = 1'b0;
+    logic stop_level = 1'b0;
     initial begin
         real half, target;
         int  code_seen;
@@ -60,8 +65,13 @@ module cal_ctrl_tb;
                 sense = 1'b0;
                 ceff = cfb(15);
                 code_seen = 15;
-                @(posedge osc_on);
+                wait (osc_on);
                 #(0.37 * period_ns(ceff, f0_khz));
+            end
+            if (osc_stop) begin
+                #(period_ns(ceff, f0_khz) / 2.0);
+                sense = stop_level;
+                wait (!osc_stop);
             end
             target = (code === 4'bxxxx) ? cfb(15) : cfb(code);
             if (code !== 4'bxxxx && code != code_seen) begin
@@ -81,7 +91,8 @@ module cal_ctrl_tb;
     real  t_release;
     logic searching = 1'b0;
     logic after_done = 1'b0;
-    int   bad_code_in_reset, bad_code_change, bad_hold, bad_decision, counted;
+    logic expect_fault = 1'b0;
+    int   bad_code_in_reset, bad_code_change, bad_hold, bad_decision, bad_fault, counted;
     real  t_first_count, cycles_counted;
 
     task automatic check(input bit ok, input string what);
@@ -96,7 +107,7 @@ module cal_ctrl_tb;
     always @(posedge sense) last_rise = $realtime;
 
     always @(code) begin
-        if (rst_n === 1'b1 && ($realtime - last_rise) > WINDOW) begin
+        if (rst_n === 1'b1 && !expect_fault && ($realtime - last_rise) > WINDOW) begin
             bad_code_change++;
             $display("  code changed to %0d at %0t, %0.0f ns after the last rising sense edge",
                      code, $realtime, $realtime - last_rise);
@@ -108,6 +119,9 @@ module cal_ctrl_tb;
         if (searching && ($realtime - t_release) > 4 * TCLK && hold !== 1'b1 && done !== 1'b1)
             bad_hold++;
         if (after_done && hold !== 1'b0) bad_hold++;
+        if (rst_n !== 1'b1 && fault !== 1'b0) bad_fault++;
+        if (rst_n === 1'b1 && !expect_fault && fault !== 1'b0) bad_fault++;
+        if (rst_n === 1'b1 && fault === 1'b1 && done !== 1'b1) bad_fault++;
     end
 
     // A bit is decided on a count that lies on the same side of the threshold as the settled
@@ -128,26 +142,32 @@ module cal_ctrl_tb;
         end
     end
 
-    task automatic run_case(input real f0, input real tau, input real dump, input real reset_at_us);
+    task automatic run_case(input real f0, input real tau, input real dump, input real reset_at_us,
+                            input real late_us = 0.0);
         int   exp_c, alt_lo, alt_hi, final_code;
         real  t_done, t_counted;
         f0_khz = f0;
         tau_us = tau;
         dump_frac = dump;
-        bad_code_in_reset = 0; bad_code_change = 0; bad_hold = 0; bad_decision = 0;
+        bad_code_in_reset = 0; bad_code_change = 0; bad_hold = 0; bad_decision = 0; bad_fault = 0;
         counted = 0; cycles_counted = 0.0;
-        searching = 0; after_done = 0;
+        searching = 0; after_done = 0; expect_fault = 0;
 
-        // reset through a stand-in for the supply ramp, oscillator already running
+        // Reset through a stand-in for the supply ramp. The oscillator is already running, or
+        // starts late_us after reset release.
         rst_n = 1'b0;
         #1;
-        check(code === 4'd15 && hold === 1'b0 && done === 1'b0, "outputs during reset");
-        osc_on = 1'b1;
+        check(code === 4'd15 && hold === 1'b0 && done === 1'b0 && fault === 1'b0, "outputs during reset");
+        if (late_us == 0.0) osc_on = 1'b1;
         #(20.0e3);
         check(code === 4'd15, "code = 15 before reset release");
         rst_n = 1'b1;
         t_release = $realtime;
         searching = 1'b1;
+        if (late_us > 0.0) begin
+            #(late_us * 1.0e3);
+            osc_on = 1'b1;
+        end
 
         if (reset_at_us > 0.0) begin
             #(reset_at_us * 1.0e3);
@@ -172,7 +192,9 @@ module cal_ctrl_tb;
         searching = 1'b0;
         final_code = code;
         check(done === 1'b1, "done rises");
-        check(t_done <= DONE_MAX, $sformatf("done %0.1f us after reset release", t_done / 1.0e3));
+        check(fault === 1'b0, "no fault at done");
+        check(t_done <= DONE_MAX + late_us * 1.0e3,
+              $sformatf("done %0.1f us after reset release", t_done / 1.0e3));
         #(5 * TCLK);
         after_done = 1'b1;
 
@@ -197,12 +219,79 @@ module cal_ctrl_tb;
         check(bad_code_change == 0, $sformatf("code changes off a rising edge (%0d)", bad_code_change));
         check(bad_hold == 0, $sformatf("hold wrong (%0d samples)", bad_hold));
         check(bad_decision == 0, $sformatf("bits decided on an inconclusive count (%0d)", bad_decision));
+        check(bad_fault == 0, $sformatf("fault wrong (%0d samples)", bad_fault));
 
         $display("f0 %6.1f kHz, tau %4.1f us, dump %4.2f: code %2d (expected %2d), fsw %6.1f kHz, %0d counts, done at %6.1f us",
                  f0, tau, dump, final_code, exp_c, 1.0e6 / period_ns(cfb(final_code), f0), counted,
                  t_done / 1.0e3);
         after_done = 1'b0;
         osc_on = 1'b0;
+        rst_n = 1'b0;
+        #(2.0e3);
+    endtask
+
+    // The oscillation never starts (stop_us < 0), or stops stop_us after reset release with sense
+    // resting at level. Done must follow the last rising edge, or the release, by the watchdog's
+    // count plus the synchroniser's few cycles, never sooner.
+    task automatic run_watchdog(input real f0, input real stop_us, input logic level);
+        real   t_done, t_quiet;
+        string what;
+        f0_khz = f0;
+        tau_us = 2.0;
+        dump_frac = 0.05;
+        stop_level = level;
+        bad_code_in_reset = 0; bad_hold = 0; bad_fault = 0;
+        searching = 0; after_done = 0; expect_fault = 1;
+
+        rst_n = 1'b0;
+        #1;
+        check(code === 4'd15 && hold === 1'b0 && done === 1'b0 && fault === 1'b0, "outputs during reset");
+        if (stop_us >= 0.0) osc_on = 1'b1;
+        else sense = level;
+        #(20.0e3);
+        rst_n = 1'b1;
+        t_release = $realtime;
+        searching = 1'b1;
+        if (stop_us >= 0.0) begin
+            #(stop_us * 1.0e3);
+            check(dut.state == dut.S_COUNT, "search running when the oscillation stops");
+            osc_stop = 1'b1;
+        end
+
+        fork : wait_watchdog
+            begin @(posedge done); end
+            begin #(200.0e3); end
+        join_any
+        disable wait_watchdog;
+        t_done  = $realtime - t_release;
+        t_quiet = $realtime - ((last_rise > t_release) ? last_rise : t_release);
+        #1;
+        searching = 1'b0;
+        check(done === 1'b1, "done rises without oscillation");
+        check(fault === 1'b1 && code === 4'd15 && hold === 1'b0,
+              $sformatf("watchdog outputs: fault %b, code %0d, hold %b", fault, code, hold));
+        check(t_quiet >= WATCHDOG * TCLK && t_quiet <= (WATCHDOG + 6) * TCLK,
+              $sformatf("done %0.2f us after the last rising edge or the release", t_quiet / 1.0e3));
+        if (stop_us < 0.0)
+            check(t_done <= SPEC_MAX, $sformatf("done %0.1f us after reset release", t_done / 1.0e3));
+
+        #(5 * TCLK);
+        after_done = 1'b1;
+        #(30.0e3);
+        check(done === 1'b1 && fault === 1'b1 && code === 4'd15, "watchdog outputs stay");
+        check(bad_code_in_reset == 0, $sformatf("code != 15 in reset (%0d)", bad_code_in_reset));
+        check(bad_hold == 0, $sformatf("hold wrong (%0d samples)", bad_hold));
+        check(bad_fault == 0, $sformatf("fault wrong (%0d samples)", bad_fault));
+
+        if (stop_us < 0.0) what = "no oscillation";
+        else what = $sformatf("stopped at %0.1f us, sense %b", stop_us, level);
+        $display("watchdog, f0 %6.1f kHz, %s: done at %6.1f us, %0.2f us after the last edge",
+                 f0, what, t_done / 1.0e3, t_quiet / 1.0e3);
+        after_done = 1'b0;
+        expect_fault = 1'b0;
+        osc_on = 1'b0;
+        osc_stop = 1'b0;
+        sense = 1'b0;
         rst_n = 1'b0;
         #(2.0e3);
     endtask
@@ -218,6 +307,18 @@ module cal_ctrl_tb;
             for (int j = 0; j < NTAU; j++)
                 for (int i = 0; i < NF; i++) run_case(fs[i], taus[j], dumps[k], 0.0);
         run_case(300.0, 2.0, 0.07, 37.0);
+
+        // oscillation starting late, at the slowest fsw
+        run_case(242.0, 4.0, 0.07, 0.0, 30.0);
+        run_case(242.0, 4.0, 0.07, 0.0, 45.0);
+
+        // watchdog
+        run_watchdog(300.0, -1.0, 1'b0);
+        run_watchdog(300.0, -1.0, 1'b1);
+        run_watchdog(300.0, 15.0, 1'b0);
+        run_watchdog(300.0, 40.0, 1'b1);
+        run_watchdog(242.0, 80.0, 1'b0);
+
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "cal_ctrl_tb failed");
         $finish;

@@ -18,7 +18,7 @@ the inputs are muted. The core (comparator, gate driver and output leg of one po
                      |  Cfb + 4-bit bank to VSS (CODE_H[3:0])                                   |
                      +--Rk/2--K--Rk/2-- F of the N polarity; HOLD_H adds Rh in parallel         +-- OUTN
  SENSE = CMP of P, down-shifted to VDDD (CMP of N carries an equal dummy load)
-   --> cal_ctrl (SystemVerilog, 19.2 MHz) --> CODE[3:0], HOLD, DONE
+   --> cal_ctrl (SystemVerilog, 19.2 MHz) --> CODE[3:0], HOLD, DONE, FAULT
  HOLD_H also switches both Rin from the input pins to VCM while calibration runs.
 ```
 
@@ -114,15 +114,21 @@ this one took 3240 s.
 | `make corners` | cal and eff at every corner |
 | `make mc VDD=2.7` | the 30 fixed-seed mismatch samples at the corner of that supply (2.7 V: slow_cold) |
 | `make blocks` | the block benches at every corner, on the schematics |
+| `make eff-sweep` | eff at tt and slow_hot against static modulation index (INDICES=0.1,0.25,...) |
+| `make model-sweep` | the model's idle fsw against code and THD against level at every corner, into doc/results/model_sweep.csv |
+| `make plots` | the datasheet's curves (doc/*.png) from the figures committed in doc/results |
+| `make flow` | cal_ctrl through the stock OpenROAD flow on sg13g2_stdcell, routed, printing violations and the worst slack |
 | `make core` | draws the core, runs signoff/core.toml (DRC, LVS, extraction, dead time) and reruns cal and eff with the extracted core |
 | `make test` | unit tests, the cal_ctrl testbench, `signoff run` on each configuration in signoff/, and the pending list (what CI runs) |
+| `python -m backphasedriver.model --index 0.5 --tone 1000` | THD of a 1 kHz tone at -6 dBFS and the A-weighted output noise (a .noise estimate), from the model at tt (`--params` names another corner's file, `--fsw` and `--lock` give idle fsw and the lock range) |
 | `python -m backphasedriver.fsw run/typ.raw` | switching frequency, duty cycle, gap and phase, offset, supply current, from edge times |
 | `signoff sim signoff/backphasedriver.toml BENCH --corner C` | one bench at one corner |
 | `signoff sim tests/crossings.toml BENCH --corner C` | one bench at a one-change corner or a crossing (outside CI) |
 
 ## Tools it needs
 
-ngspice 45 (with XSPICE d_cosim and Icarus's ivlng), Icarus Verilog, Yosys (read_slang), KLayout
+ngspice 45 (with XSPICE d_cosim and Icarus's ivlng), Icarus Verilog, Yosys (read_slang),
+OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, KLayout
 with the IHP SG13G2 kit in $PDK_ROOT, Python 3 with venv (numpy, scipy, spicelib, matplotlib,
 pytest from PyPI), and `signoff`, the project's sign-off command, which also runs Magic and netgen
 for the core's extraction and LVS. Only the last line of `signoff run`, SIGNOFF PASS, is a

@@ -280,3 +280,22 @@ its edge times back.
   were already shown to move by under 0.04 % against 10 ns, for about a fifth more run time.
   With the 5 ns cap all 30 samples ran and locked (signoff sim mc --samples 30, 2026-12-23;
   sample 1: 276.316 against 276.287 kHz at 10 ns, offset 10.848 against 10.840 mV).
+
+## Planted faults and the layout build (signoff run signoff/core.toml --only faults, 2026-12-23)
+- The two core faults were built side by side and one build stopped inside the kit's PCell
+  library with FileNotFoundError on /tmp/via_stack_code_pre.py. Cause: the library writes its via
+  code to that fixed file, so two KLayout drawings at once corrupt each other. Fix: the GDS rule in
+  layout/core.mk takes a lock (flock on /tmp/sg13g2_pycell.lock); both faults are then caught, in
+  61 s.
+- The dead-time fault (the GP side's sense capacitor dropped from the cell and the layout) brings
+  the extracted falling-edge dead time at fast_cold from 2.59 to 1.57 ns, so the dead_time row fails.
+  The schematic alone reads 1.59 ns there even without the fault (signoff sim signoff/core.toml
+  core_deadtime --schematic at the four corners), since the sense chains count on about 30 fF of
+  drawn wiring that the schematic does not carry; the row is judged on the extracted core.
+
+## Efficiency against modulation index (make eff-sweep, 2026-12-23, extracted core)
+- At a static index of 0.625 and 0.75 the eff run at tt stopped with 'timestep too small' on outp
+  at 59.1 and 39.8 us. At 0.75 and 0.9 on slow_hot, and at 0.9 at tt, the outputs stop switching
+  (no edges after 120 us). These inputs put 2.0 to 3.0 V of DC across the bridge, two to three
+  times the 1.0 V full scale, so the loop saturates there. Not mended: the record stops at the
+  last index that ran (0.625 at slow_hot, 90.83 %; 0.5 at tt, 91.94 %).
