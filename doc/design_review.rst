@@ -35,7 +35,14 @@ runs of 2026-12-23 are on the circuits of this landing, with the core extracted 
        140 us of 200 us) locks at
        every corner (signoff sim antiphase at tt, slow_cold, slow_hot, fast_cold, 2026-12-23):
        phase 0.036, 0.074, 0.213 and 0.025 %, gap at most 0.0033 %. The lock range from the model
-       is still to come.
+       bench (one polarity's Cfb detuned, anti-phase start, locked while the phase stays under 5 %,
+       signoff sim model at each corner, 2026-12-23) is 1.45, 2.47, 3.66 and 1.46 % of fsw at tt,
+       slow_cold, slow_hot and fast_cold. Each of the 30 mc phases of the clean-clone CI run of
+       2026-12-23, mapped through the model's phase against detuning at slow_cold
+       (python -m backphasedriver.model --params backphasedriver/params/slow_cold.json --lock),
+       gives a free-running P-N difference; their RMS is 0.61 %, so 3 sigma is 1.83 % against the
+       2.47 % lock range, 1.35 times and not the 3 times asked for. The worst sample (25) sits at
+       2.39 %, 97 % of the range. The margin is not met: W1 carries the repair.
    * - R2
      - A HOLD short between F_P and F_N opens the differential loop: 2 to 3 mV of offset
        difference gives about 1 V of differential DC, and the search over-trims.
@@ -88,7 +95,11 @@ runs of 2026-12-23 are on the circuits of this landing, with the core extracted 
      - Noise over 30 uV A-weighted at the worst corner.
      - low
      - Integrator at most 40 nV/rtHz A-weighted, resistor noise with Rk at 85 C.
-     - noise stretch row from the model, not built yet (pending list).
+     - noise stretch row (model bench, signoff sim model at each corner, 2026-12-23): 37.60,
+       35.57, 43.49 and 32.57 uV at tt, slow_cold, slow_hot and fast_cold, a .noise estimate,
+       missed at every corner and printed unmet (pending list). At tt the integrator gives
+       24.2 uV, Rin 18.2, RfbB 19.3, Rk/2 9.1 and RfbA 6.4 uV, so the resistors together exceed
+       the amplifier; the plan's hand estimate for the first cut was about 43 uV.
    * - R10
      - Device voltage above the hv rating: the off device sees VDD plus a diode drop in dead time.
      - medium

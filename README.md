@@ -54,6 +54,21 @@ lock test) and an offset of at most 10.85 mV (limits 0.5 % and 20 mV), at 271.27
 In the signoff run, at the 10 ns cap it then had, sample 9 stopped with 'timestep too small' on
 node ibias at 118.5 us and the other 29 locked (design notes); CI runs mc at 5 ns.
 
+Each sample in the clean-clone CI run of 2026-12-23 (commit bfaae16), which gave the same figures:
+
+| Sample | fsw, kHz | phase, % | offset, mV | Sample | fsw, kHz | phase, % | offset, mV | Sample | fsw, kHz | phase, % | offset, mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 276.32 | 0.77 | 10.85 | 11 | 276.09 | 1.20 | 6.22 | 21 | 273.20 | 0.16 | 6.55 |
+| 2 | 276.41 | 0.81 | 3.51 | 12 | 279.11 | 2.09 | 4.19 | 22 | 275.10 | 0.24 | 7.92 |
+| 3 | 271.27 | 0.11 | 4.57 | 13 | 274.83 | 0.62 | 9.41 | 23 | 273.12 | 0.33 | 0.68 |
+| 4 | 276.93 | 0.80 | 0.15 | 14 | 277.71 | 1.62 | 2.63 | 24 | 273.01 | 0.42 | 2.03 |
+| 5 | 275.25 | 0.20 | 7.29 | 15 | 275.84 | 0.69 | 2.23 | 25 | 282.15 | 4.92 | 7.77 |
+| 6 | 273.59 | 0.22 | 4.59 | 16 | 277.85 | 2.53 | 7.97 | 26 | 276.66 | 1.86 | 2.08 |
+| 7 | 275.06 | 0.74 | 3.90 | 17 | 276.10 | 0.45 | 1.76 | 27 | 278.27 | 3.25 | 5.89 |
+| 8 | 276.17 | 1.18 | 2.23 | 18 | 278.70 | 1.79 | 1.04 | 28 | 277.20 | 1.13 | 1.61 |
+| 9 | 279.06 | 3.89 | 5.75 | 19 | 276.54 | 1.57 | 3.00 | 29 | 277.90 | 0.38 | 0.38 |
+| 10 | 274.27 | 2.31 | 0.08 | 20 | 273.52 | 1.16 | 1.76 | 30 | 276.93 | 1.36 | 2.96 |
+
 cal over six mismatch samples at slow_cold (`signoff sim signoff/backphasedriver.toml cal --corner
 slow_cold --samples 6`): every sample chose code 3, as the nominal run did, in 138.23 to 139.79 us,
 with trimmed fsw 291.71 to 297.55 kHz, all locked; the differential DC under HOLD (hold_dc_mv) is
@@ -99,11 +114,54 @@ schematic at tt. At the crossings the extracted core's dead time is 2.77 to 6.86
 tests/crossings.toml core_deadtime`) and the integrator's phase margin 57.11 to 72.23 deg
 (integrator_ac there).
 
-Run time: the signoff run took 56.7 min of wall time and 348 CPU-minutes on 8 cores, and the
-clean-clone `bash .ci/run` of commit fdfb3bb (mc at 5 ns) 56.6 min and 404 CPU-minutes, against
-the 30 min aimed at (run_budget on the pending list). Inside it a cal run took 12 to 16 min and an mc
-sample 9 to 12 min at one thread on the loaded machine. The clean-clone CI run of the landing before
-this one took 3240 s.
+The model of errors and noise (model bench, `signoff sim signoff/backphasedriver.toml model` at
+each corner, 2026-12-23): the block benches at the corner (schematic integrator and passives,
+extracted core, schematic leg), the model at the typical code 6, and one settled idle transistor
+run of the whole driver at the same code (140 us at a 20 ns step cap, edges after 95 us). Noise is
+a .noise estimate.
+
+| Corner | THD at 1 kHz, -6 dBFS, % | A-weighted noise, uV | fsw model / transistors, kHz | model error, % | lock range, % of fsw |
+|---|---|---|---|---|---|
+| tt | 0.00382 | 37.60 | 293.79 / 296.27 | 0.84 | 1.45 |
+| slow_cold | 0.00525 | 35.57 | 272.21 / 273.54 | 0.49 | 2.47 |
+| slow_hot | 0.00726 | 43.49 | 253.44 / 255.36 | 0.75 | 3.66 |
+| fast_cold | 0.00240 | 32.57 | 336.54 / 340.10 | 1.05 | 1.46 |
+| limit | <= 0.05 (0.01 stretch) | <= 30 (stretch) | | <= 5 | |
+
+THD meets the 0.01 % stretch at every corner. The noise stretch row is missed at every corner
+(pending list): at tt the integrator gives 24.2 uV, Rin 18.2, RfbB 19.3, Rk/2 9.1 and RfbA 6.4 uV.
+The lock range is the largest free-running fsw difference between the polarities that the
+coupling holds within the 5 % phase test (one polarity's Cfb detuned in the model). `make
+model-sweep` gives the model's fsw against code and THD against level at every corner
+(doc/results/model_sweep.csv).
+
+The calibration logic (logic bench): the testbench passes 709 checks and the reset test 6, with no
+unknown output. With no switching the watchdog ends the search 53.4 us after reset release at
+code 15 with DONE and FAULT. Its stock OpenROAD flow on sg13g2_stdcell (flow bench, 2.5 min):
+720 cells, 0 violations, worst setup slack 40.95 ns and worst hold slack 0.197 ns over the slow and
+fast Liberty corners with a 5 % derate. At tt the whole driver with the new logic calibrates as
+before (`signoff sim ... cal --corner tt`, 2026-12-23: code 6, 139.74 us, 296.11 kHz, 0.542 mA).
+
+Efficiency against static modulation index (`make eff-sweep`, 2026-12-23; doc/results/eff_sweep.log):
+62.4, 86.7, 90.5 and 91.9 % at tt for 0.1, 0.25, 0.375 and 0.5, and 58.6, 84.2, 88.4, 90.0 and
+90.8 % at slow_hot for 0.1 to 0.625. The runs at tt for 0.625 and 0.75 stopped with 'timestep too
+small' on outp, and at 0.75 and 0.9 on slow_hot and 0.9 at tt the loop stops switching: these put
+two to three times full scale across the bridge as DC (design notes).
+
+Planted faults (each a patch under tests/faults that signoff applies to a copy): the integrator's
+Miller capacitor at a quarter of its area (integrator_pm: 22.4 deg at tt, 17.2 deg at fast_cold; the
+model's GBW input reads 92 MHz against 54.5), the dead-time capacitor dropped from the gate driver
+and the layout (dead_time: 1.57 ns at fast_cold), via cuts of 0.16 um in the core's layout (DRC),
+and a watchdog that never fires (logic_bench: 27 failures).
+
+Run time: the clean-clone `bash .ci/run` of commit bfaae16 (2026-12-23, empty HOME) passed in
+76.7 min of wall time and 545 CPU-minutes on 8 cores, against the 30 min aimed at (run_budget on the
+pending list). Both configurations signed off: SIGNOFF PASS for backphasedriver (15 of 15 spec
+items, both faults caught) and for core (DRC, LVS, extraction, dead time, both faults caught). It
+reproduced every cal, mc, eff and model figure above. The spec check took 4493 s, of which mc's
+30 samples take most, in four waves of eight; the cal_tone run came last and ran alone for about
+15 min. The landing before took 48.9 min and 359 CPU-minutes without the model, logic and flow
+benches.
 
 ## Commands
 
