@@ -42,7 +42,7 @@ bench and corners.
 | fast_cold (ff, 3.6 V, -20 C) | 13 | 126.61 | 295.48 | 0.561 | 92.82 | 3.80 / 4.95 | 3.17 / 2.59 |
 | limit | | <= 150 | 276 to 324 (284 to 314 aimed) | <= 1.0 (tt) | >= 80 | VDD + 0.8 | 2 to 8 |
 
-The table and this paragraph come from the signoff run. All four cal runs end locked in phase (start_lock), with the idle window opening 50 us
+The table and this paragraph come from the signoff run; the clean-clone CI runs of commits bfaae16 and 2e03444 (2026-12-23) gave the same figures to the last printed digit (doc/results/signoff_values.csv). All four cal runs end locked in phase (start_lock), with the idle window opening 50 us
 after DONE. cal_tone at tt chooses code 6, the idle run's code, in 138.33 us. The integrator's phase
 margin is 60.65 to 71.55 deg over the four corners. vmax in eff stays beyond VDD + 0.8 V at every
 corner (device_voltage on the pending list).
