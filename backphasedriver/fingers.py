@@ -5,7 +5,10 @@
 Magic writes every finger of a drawn MOS as a device of its own, so the core's output leg alone
 becomes over a thousand instances and a whole-driver transient slows by an order of magnitude.
 Fingers with the same model, length, gate and bulk, whose source and drain join the same two nets
-in either order, are one device with ng fingers: their widths, junction areas and perimeters add.
+in either order, are one line. Fingers of one width become one finger's width, junction areas and
+perimeters with m equal to their count, since the kit's junction turns linear above IMAX in each
+instance and a single instance of hundreds of fingers would give the leg's body diode tens of volts
+at the load current. Fingers of mixed widths stay one device with ng fingers and summed widths.
 Every other line, the wiring capacitors included, is kept as it is.
 """
 
@@ -54,25 +57,36 @@ def merge(lines):
             out.append(line.rstrip("\n"))
             continue
         name, drain, gate, source, bulk, model, params = dev
+        if "m" in params:
+            raise ValueError(f"a multiplier is not merged: {line.strip()}")
         other = tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED + ("ng",)))
         key = (model, gate, bulk, frozenset((drain, source)), drain == source, other)
         if key not in groups:
             groups[key] = {"line": len(out), "name": name, "nets": (drain, gate, source, bulk),
-                           "model": model, "other": other, "ng": 0,
+                           "model": model, "other": other, "ng": 0, "widths": set(),
                            "sums": dict.fromkeys(SUMMED, 0.0)}
             order.append(key)
             out.append(None)
         group = groups[key]
-        group["ng"] += int(value(params.get("ng", "1")))
+        fingers = int(value(params.get("ng", "1")))
+        group["ng"] += fingers
+        group["widths"].add(round(value(params["w"]) / fingers, 12))
         for k in SUMMED:
             if k in params:
                 group["sums"][k] += value(params[k])
     for key in order:
         group = groups[key]
-        sums = " ".join(f"{k}={group['sums'][k]:.6g}" for k in SUMMED if group["sums"][k] > 0)
+        count = group["ng"]
+        if len(group["widths"]) == 1:
+            sums = " ".join(f"{k}={group['sums'][k] / count:.6g}" for k in SUMMED
+                            if group["sums"][k] > 0)
+            fingers = f"ng=1 m={count}"
+        else:
+            sums = " ".join(f"{k}={group['sums'][k]:.6g}" for k in SUMMED if group["sums"][k] > 0)
+            fingers = f"ng={count}"
         rest = " ".join(f"{k}={v}" for k, v in group["other"])
         out[group["line"]] = (f"{group['name']} {' '.join(group['nets'])} {group['model']} "
-                              f"{sums} ng={group['ng']} {rest}").rstrip()
+                              f"{sums} {fingers} {rest}").rstrip()
     return out
 
 

@@ -1,31 +1,3 @@
-"""Edge-time figures of a backphasedriver run.
-
-    python -m backphasedriver.fsw run/typ.raw [--periods 10] [--after-us T] [--settle-us S]
-
-Reads an ngspice raw file (binary or ASCII, through spicelib) holding time, v(outp), v(outn) and,
-where the bench saved them, v(vdd), i(vvdd) (the VDD source), i(vvcm) and v(vcm), v(la), v(lm) and v(lb)
-(the load's ends and the node between its 32 ohm and 100 uH) and the leg nodes v(gpp) v(gnp) v(gpn) v(gnn) (gates of the P and
-N legs). Every figure comes from VDD/2 crossings of OUTP and OUTN and from averages over whole
-periods of the final N periods; none comes from an FFT. Prints one `name = number` a line:
-
-  fsw_khz     1 / mean period of OUTP's rising edges over the final N periods
-  duty_pct    share of those periods that OUTP is above VDD/2
-  gap_pct     |T_P - T_N| / T, in %
-  phase_pct   mean |t_P - t_N| / T over paired rising edges, in %
-  locked      1 when both polarities switch, gap < 0.5 % and phase < 5 %; else 0
-  offset_mv   |mean V(OUTP) - V(OUTN)| over the window (load ends la, lb where saved)
-  idle_ma     mean current from VDD plus net power from VCM over VDD, in mA (supply power / VDD)
-  pin_mw, pout_mw, efficiency_pct   supply power, power in the 32 ohm, and their ratio
-  hold_dc_mv  |mean V(OUTP) - V(OUTN)| over whole periods while HOLD is high (when the bench saved hold)
-  vmax_v, tover_ns   largest |Vds|, |Vgs|, |Vgd| of the leg devices over the whole run, and the
-                     time spent above 3.63 V
-
-With --settle-us, a run that saved DONE is judged only on edges later than DONE's rising edge plus
-that settling time; a run whose DONE never rises has no such edges. When a polarity does not switch
-for N+1 edges in the window, locked = 0 is printed and the edge figures are printed as nan, which
-fails any row that reads them.
-"""
-
 import argparse
 import math
 import sys
@@ -33,7 +5,11 @@ import sys
 import numpy as np
 
 RLOAD = 32.0
-VRATED = 3.63   # the kit's 3.3 V hv rating plus 10 % (architecture: device voltages, R10)
+VRATED = 3.63   # the kit's 3.3 v hv rating plus 10 %
+
+# efficiency is printed only with at least this modulation index across the load, since an idle
+# load carries offset and ripple alone and their ratio to the supply power means nothing
+INDEX_MIN = 0.05
 
 
 def read(path):
@@ -120,21 +96,23 @@ def figures(vectors, periods=10, after=0.0, vdd=None, settle=None):
     if "i(vvdd)" in vectors and not switching:
         out.update(pin_mw=float("nan"), idle_ma=float("nan"))
     elif "i(vvdd)" in vectors:
-        # ngspice gives a source's current flowing into its + terminal: the supply delivers -i.
+        # ngspice gives the current into a source's + terminal, so the supply delivers -i
         pin = window_mean(t, -vectors["i(vvdd)"] * vectors.get("vdd", vdd), t0, t1)
         if "i(vvcm)" in vectors and "vcm" in vectors:
             pin += max(0.0, window_mean(t, -vectors["i(vvcm)"] * vectors["vcm"], t0, t1))
         out["pin_mw"] = pin * 1e3
         out["idle_ma"] = pin / vdd * 1e3
         if "la" in vectors:
-            # Power in the 32 ohm alone: across la-lm where the bench saved the node between R and L.
+            # the 32 ohm alone, across la-lm where the bench saved the node between r and l
             across = vectors["la"] - vectors.get("lm", vectors["lb"])
             pout = window_mean(t, across ** 2 / RLOAD, t0, t1)
             out["pout_mw"] = pout * 1e3
-            out["efficiency_pct"] = pout / pin * 100 if pin > 0 else nan
+            index = abs(window_mean(t, vectors["la"] - vectors["lb"], t0, t1)) / vdd
+            if index >= INDEX_MIN:
+                out["efficiency_pct"] = pout / pin * 100 if pin > 0 else nan
     if "hold" in vectors:
-        # Differential DC while HOLD is high (R2): over whole OUTP periods from the fifth rising edge
-        # after HOLD rises to the last one before it falls.
+        # differential dc under hold, over whole periods from the fifth rising edge after hold
+        # rises to the last one before it falls
         held = vectors["hold"] > 0.5 * np.max(vectors["hold"])
         if np.any(held):
             h0, h1 = t[np.argmax(held)], t[len(held) - 1 - np.argmax(held[::-1])]
@@ -148,8 +126,8 @@ def figures(vectors, periods=10, after=0.0, vdd=None, settle=None):
         stress = []
         for gp, gn, o in legs:
             g_p, g_n, v_o = vectors[gp], vectors[gn], vectors[o]
-            stress += [np.abs(vs - v_o), np.abs(vs - g_p), np.abs(g_p - v_o),   # PMOS: Vds, Vgs, Vgd
-                       np.abs(v_o), np.abs(g_n), np.abs(g_n - v_o)]            # NMOS: Vds, Vgs, Vgd
+            stress += [np.abs(vs - v_o), np.abs(vs - g_p), np.abs(g_p - v_o),   # pmos vds, vgs, vgd
+                       np.abs(v_o), np.abs(g_n), np.abs(g_n - v_o)]            # nmos vds, vgs, vgd
         worst = np.max(np.vstack(stress), axis=0)
         out["vmax_v"] = float(np.max(worst))
         over = worst > VRATED
@@ -164,7 +142,7 @@ def show(values):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="edge-time figures of a backphasedriver run")
     parser.add_argument("raw")
     parser.add_argument("--periods", type=int, default=10)
     parser.add_argument("--after-us", type=float, default=0.0, help="ignore edges before this time")

@@ -398,24 +398,24 @@ def lock_range(p, code=None, steps=(0.0, 0.01, 0.02, 0.03, 0.04, 0.06, 0.08, 0.1
     """Largest free-running fsw difference (%) that the coupling holds locked, and the table."""
     table = []
     locked_at, unlocked_at = None, None
-    for mismatch in steps:
+
+    def trial(mismatch):
+        nonlocal locked_at, unlocked_at
         row = (mismatch, *lock_point(p, code, mismatch))
         table.append(row)
         if row[4]:
             locked_at = row
         else:
             unlocked_at = row
+        return row[4]
+
+    for mismatch in steps:
+        if not trial(mismatch):
             break
     if locked_at is None:
         return 0.0, table
     for _ in range(refine if unlocked_at else 0):
-        mismatch = (locked_at[0] + unlocked_at[0]) / 2
-        row = (mismatch, *lock_point(p, code, mismatch))
-        table.append(row)
-        if row[4]:
-            locked_at = row
-        else:
-            unlocked_at = row
+        trial((locked_at[0] + unlocked_at[0]) / 2)
     table.sort()
     return abs(locked_at[1]), table
 

@@ -1,6 +1,7 @@
 cal: the whole driver calibrated by cal_ctrl (d_cosim), idle after done
 .param vdd=3.3 vddd=1.2
 .param tstop=260u
+.param t_release=20u
 .csparam vddd={vddd}
 .csparam tstop={tstop}
 .include harness.inc

@@ -17,7 +17,7 @@ while k le ncounts
     let weight = 2 * weight
   end
   let t_start = t_k - count / 19.2meg
-  let t_code = t_start + 200n
+  let t_code = t_k - 200n
   meas tran c3_k find v(code3) at=$&t_code
   meas tran c2_k find v(code2) at=$&t_code
   meas tran c1_k find v(code1) at=$&t_code

@@ -1,6 +1,7 @@
 cal_tone: calibration with a -6 dBFS 1 kHz tone at the input, at its peak at reset release
 .param vdd=3.3 vddd=1.2
 .param tstop=175u
+.param t_release=20u
 .csparam vddd={vddd}
 .csparam tstop={tstop}
 .include harness.inc

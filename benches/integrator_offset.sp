@@ -5,8 +5,8 @@ integrator_offset: input offset of the integrator, one mismatch sample
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Ecm vcm 0 vdd 0 0.5
 Iib ib 0 pwl(0 0 10u 5u)
-X1 vcm x vint vcm 0 ib vdd 0 integrator
-RfbB x vint 100k
+X1 vcm x vint vint vcm 0 ib vdd 0 integrator
+RfbB x vint 150k
 Cload vint 0 100f
 .control
 save x vint vcm

@@ -5,12 +5,13 @@ mc: whole driver at the typical code, idle, one mismatch sample
 Vinp inp vcm 0
 Vinn inn vcm 0
 
-* the loop settles with a time constant of 7 to 9 us after its start, so only edges after 120 us
-* are judged and the run ends ten slow periods later; the step cap is 5 ns, since at 10 ns one
-* sample in 30 at slow_cold stopped with 'timestep too small' on ibias
+* phase and offset settle last: at slow_cold the worst samples read within 0.03 % and 0.08 mV of
+* their 170 us values by 140 us, so the run ends there and the final ten periods are judged
+* the step cap is 5 ns, since a longer step can run into a comparator edge that newton does not
+* finish, and ngspice then names ibias, the first node in its list that no source holds
 .control
 save v(vdd) v(vcm) i(vvdd) i(vvcm) v(outp) v(outn) v(la) v(lm) v(lb)
-tran 5n 170u
+tran 5n 140u
 rusage trantime traniter tranpoints
 write mc.raw v(vdd) v(vcm) i(vvdd) i(vvcm) v(outp) v(outn) v(la) v(lm) v(lb)
 .endc

@@ -6,9 +6,9 @@ model_integrator_noise: input-referred noise spectrum of the integrator's amplif
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}
 Vnp vcmp vcm dc 0 ac 1
-X1 vcm x vint vcmp 0 ib vdd 0 integrator
+X1 vcm x vint vint vcmp 0 ib vdd 0 integrator
 Iib ib 0 5u
-RfbB x vcm 100k noisy=0
+RfbB x vcm 150k noisy=0
 Cload vint 0 100f
 Lfb vint x 1e12
 

@@ -10,7 +10,7 @@ Vcm vcm 0 {vdd/2}
 Vvin vin vcm dc 0 ac 0
 Vxi xi vcm dc 0 ac 0
 Vvint vint vcm dc 0 ac 0
-XI vin xi vint vcm 0 ib vdd 0 integrator
+XI vin xi vint vint vcm 0 ib vdd 0 integrator
 Iib ib 0 5u
 
 * feedback pole with its three ends held

@@ -1,4 +1,6 @@
-.subckt integrator VIN X VINT VCM HOLD_H IB VDD VSS
+.subckt integrator VIN X VINT VO VCM HOLD_H IB VDD VSS
+* VO is the amplifier output and VINT the integrating capacitor; the level above joins them,
+* so that a bench can break the loop between them
 * HOLD_H high ties Rin to VCM in place of VIN, so no input reaches the loop while it calibrates
 * input mute
 XMIH HOLDB HOLD_H VDD VDD sg13_hv_pmos w=1u l=0.4u
@@ -9,7 +11,7 @@ XMMN R HOLD_H VCM VSS sg13_hv_nmos w=6u l=0.45u ad={6u*0.34u} as={6u*0.34u} pd={
 XMMP R HOLDB VCM VDD sg13_hv_pmos w=12u l=0.4u ad={12u*0.34u} as={12u*0.34u} pd={2*(12u+0.34u)} ps={2*(12u+0.34u)} ; 0.84 k at slow_cold, under 1 % of Rin
 
 * input network
-XRin R X VSS rppd w=1u l=773u                   ; 200 kohm: 260 ohm/sq x 769 sq, sets gain with Rk
+XRin R X VSS rppd w=1u l=1432.3u                ; 368 kohm: sets the gain of 2 with the feedback network
 XCint X VINT cap_cmim w=57.7u l=57.7u           ; 5 pF at 1.5 fF/um2: ramp slope at the comparator
 
 * bias
@@ -31,5 +33,4 @@ XM7 VO IB VDD VDD sg13_hv_pmos w=4u l=2u m=16   ; 80 uA
 * Miller compensation
 XCc D2 NZ cap_cmim w=25.8u l=25.8u              ; 1.0 pF: GBW >= 35 MHz at slow_hot
 XRz NZ VO VSS rppd w=1u l=9u                    ; ~2.4 kohm: LHP zero below p2, +10 deg PM
-Vlp VO VINT 0                                   ; loop-gain probe of the AC bench
 .ends integrator

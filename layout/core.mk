@@ -3,7 +3,7 @@
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-build/core/core.gds: layout/core.py cells/output_leg.spice cells/gate_driver.spice \
+build/core/core.gds build/core/core_noclamp.gds &: layout/core.py cells/output_leg.spice cells/gate_driver.spice \
 		cells/comparator.spice
 	# the kit's PCell library writes its via code to a fixed file in /tmp, so two drawings at once
 	# corrupt each other: they take turns

@@ -11,7 +11,8 @@ def microns(text):
 
 
 def read_cell(path):
-    """MOS name: (type, drain, gate, source, w, l, fingers); cap name: (top, bottom, w, l)."""
+    """MOS name: (type, drain, gate, source, w, l, fingers); cap name: (top, bottom, w, l);
+    schottky name: (anode, cathode, substrate, w, l, units)."""
     lines = []
     for raw in open(path):
         text = raw.split(";")[0].strip()
@@ -19,27 +20,34 @@ def read_cell(path):
             lines[-1] += " " + text[1:]
         elif text and not text.startswith("*"):
             lines.append(text)
-    devices, caps, body = {}, {}, False
+    devices, caps, clamps, body = {}, {}, {}, False
     for fields in map(str.split, lines):
         if fields[0].lower() in (".subckt", ".ends"):
             body = fields[0].lower() == ".subckt"
         elif body:
             name, nets = fields[0].upper(), [net.upper() for net in fields[1:4]]
             size = dict(item.split("=", 1) for item in fields if "=" in item)
+            if fields[4] == "schottky_nbl1":
+                # the model's default size is the unit the PCell draws
+                w, l = microns(size.get("w", "0.3u")), microns(size.get("l", "1u"))
+                units = int(size.get("Nx", 1)) * int(size.get("Ny", 1))
+                clamps[name] = (*nets, w, l, units)
+                continue
             w, l = microns(size["w"]), microns(size["l"])
             if fields[3] == "cap_cmim":
                 caps[name] = (nets[0], nets[1], w, l)
             elif fields[5] in MODELS:
-                devices[name] = (MODELS[fields[5]], *nets, w, l, int(size.get("ng", 1)))
+                count = int(size.get("m", 1))
+                devices[name] = (MODELS[fields[5]], *nets, w * count, l, int(size.get("ng", 1)) * count)
             else:
-                raise ValueError("%s: %s is neither a cap_cmim nor an hv MOS" % (path, name))
-    return devices, caps
+                raise ValueError("%s: %s is neither a cap_cmim, a schottky nor an hv MOS" % (path, name))
+    return devices, caps, clamps
 
 
 # device sizes from the cells
-LEG, _ = read_cell("cells/output_leg.spice")
-DRIVER, CAPS = read_cell("cells/gate_driver.spice")
-COMPARATOR, _ = read_cell("cells/comparator.spice")
+LEG, _, CLAMPS = read_cell("cells/output_leg.spice")
+DRIVER, CAPS, _ = read_cell("cells/gate_driver.spice")
+COMPARATOR, _, _ = read_cell("cells/comparator.spice")
 LEG_UNIT_FINGERS = {"XMP": 90, "XMN": 65}
 
 # each input pair device is drawn as 1-finger segments in ABBA order
@@ -138,12 +146,12 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-def box(name, x0, y0, x1, y1):
-    top.shapes(layer[name]).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+def box(name, x0, y0, x1, y1, cell=None):
+    (cell or top).shapes(layer[name]).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
 
 
-def square(name, x, y, size):
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+def square(name, x, y, size, cell=None):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2, cell)
 
 
 def pcell(name, x, y, **params):
@@ -535,6 +543,91 @@ for net, (pieces, y0, y1) in bus.items():
         box("Metal3.pin", x0, y1 - 2.0, x1, y1)
         label("Metal3.text", net, (x0 + x1) / 2, y1 - 1.0)
 
+# schottky clamps: 10 x 10 arrays in rows of two, right-aligned with the leg, the clamps to VSS
+# under the nmos units and those to VDD over the pmos units. Everything up to Via2 goes in a cell
+# of its own, which the copy for Magic leaves out.
+ARRAY_SIDE = 10
+ARRAY_GAP = 1.0
+clamp_cell = layout.create_cell("clamps")
+top.insert(db.DCellInstArray(clamp_cell.cell_index(), db.DTrans()))
+leg_right = leg_x + width_p
+
+# each rail's arrays grow away from the edge of the leg's thick oxide
+stacks = {"VSS": ([n for n, c in CLAMPS.items() if c[0] == "VSS"], bus["XMN"][1] - 0.3, -1),
+          "VDD": ([n for n, c in CLAMPS.items() if c[1] == "VDD"], bus["XMP"][2] + 0.4, 1)}
+assert sum(len(names) for names, _, _ in stacks.values()) == len(CLAMPS), "clamp on no rail"
+clamp_edges = {}
+for rail, (names, edge, direction) in stacks.items():
+    for index, name in enumerate(names):
+        anode, cathode, substrate, w, l, count = CLAMPS[name]
+        assert count == ARRAY_SIDE ** 2 and substrate == "VSS", "%s is not a 10 x 10 array on VSS" % name
+        array = layout.create_cell("schottky", "SG13_dev", {"l": "%gu" % l, "w": "%gu" % w,
+                                                            "Nx": ARRAY_SIDE, "Ny": ARRAY_SIDE})
+        frame = array.dbbox()
+        row, column = divmod(index, 2)
+        x0 = leg_right - (column + 1) * frame.width() - column * ARRAY_GAP - frame.left
+        if direction > 0:
+            y0 = edge + ARRAY_GAP + row * (frame.height() + ARRAY_GAP) - frame.bottom
+        else:
+            y0 = edge - ARRAY_GAP - (row + 1) * frame.height() - row * ARRAY_GAP - frame.bottom
+        x0, y0 = snap(x0), snap(y0)
+        clamp_cell.insert(db.DCellInstArray(array.cell_index(), db.DTrans(x0, y0)))
+
+        # bars and tie ring of the kit's PCell, from its origin
+        step_x, step_y = l + 2.0, w + 1.7
+        bar_left, bar_right = x0 - 0.55, x0 + 0.95 + l + (ARRAY_SIDE - 1) * step_x
+        plus = y0 - 1.255
+        minus = y0 + 0.45 + 0.07 + w + 0.78 + (ARRAY_SIDE - 1) * step_y + 0.5275
+        ring_left, ring_right = x0 - 2.3, x0 + l + 3.2 + (ARRAY_SIDE - 1) * step_x
+        ring_rows = (y0 - 2.23, y0 + 2.77 + w + (ARRAY_SIDE - 1) * step_y)
+
+        # ring contacts along the top and bottom as well: LU.d1 allows 6 um of tie without one
+        for yr in ring_rows:
+            box("Metal1", ring_left, yr - 0.15, ring_right, yr + 0.15, clamp_cell)
+            xc = ring_left + 0.65
+            while xc + 0.5 <= ring_right:
+                square("Cont", xc, yr, 0.16, clamp_cell)
+                xc += 1.0
+
+        # anode straight from its Metal2 bar, cathode from its Metal1 bar through a Metal2 pad
+        box("Metal2", bar_left, minus - 0.275, bar_right, minus + 0.275, clamp_cell)
+        xv = bar_left + 0.4
+        while xv + 0.4 <= bar_right:
+            square("Via1", xv, minus, VIA, clamp_cell)
+            square("Via2", xv, minus, VIA, clamp_cell)
+            square("Via2", xv, plus, VIA, clamp_cell)
+            xv += 0.6
+        clamp_edges[name] = (y0 + frame.bottom, y0 + frame.top, plus, minus)
+
+    # each row of arrays gets two Metal3 plates as wide as the row: the anode's over its bar,
+    # the cathode's over the array; the leg's Metal4 stripes run on over them
+    row_left = leg_right - 2 * frame.width() - ARRAY_GAP
+    output = "XMN" if rail == "VSS" else "XMP"
+    far = edge
+    for first in range(0, len(names), 2):
+        bottom, ceiling, plus, minus = clamp_edges[names[first]]
+        anode, cathode = CLAMPS[names[first]][:2]
+        plates = {anode: (bottom + 0.25, plus + 0.5), cathode: (plus + 1.2, ceiling - 0.19)}
+        for net, (low, high) in plates.items():
+            box("Metal3", row_left, low, leg_right, high)
+            for left, right in bus[output if net == "OUT" else net][0]:
+                left, right = max(left, row_left), min(right, leg_right)
+                yv = low + 0.4
+                while yv + 0.4 <= high:
+                    xv = left + 0.5
+                    while xv + 0.5 <= right:
+                        square("Via3", xv, yv, VIA)
+                        xv += 1.0
+                    yv += 1.0 if high - low < 3.0 else 2.0
+        far = bottom if direction < 0 else ceiling
+    for key in (rail, output):
+        pieces, y0, y1 = bus[key]
+        for left, right in pieces:
+            if direction < 0:
+                box("Metal4", left, far, right, y0)
+            else:
+                box("Metal4", left, y1, right, far)
+
 # leg gate bars run left to their spines
 track_ys = [yt for tracks in channels for yt in tracks.values()]
 for net, bars in gate_bars.items():
@@ -575,3 +668,7 @@ os.makedirs("build/core", exist_ok=True)
 options = db.SaveLayoutOptions()
 options.gds2_write_timestamps = False
 layout.write("build/core/core.gds", options)
+
+# Magic can't extract the kit's schottky, so it reads a copy without the clamp cell
+layout.prune_cell(clamp_cell.cell_index(), -1)
+layout.write("build/core/core_noclamp.gds", options)

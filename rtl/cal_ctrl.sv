@@ -2,16 +2,15 @@
 
 module cal_ctrl #(
     parameter int N_START    = 2,    // rising sense edges before the first trial
-    parameter int N_PER      = 4,    // periods in one count
+    parameter int N_PER      = 2,    // periods in one count: two counts make LIMIT's four periods
     parameter int LIMIT      = 266,  // four periods at 288.7 kHz: the middle of a code step
-    parameter int MIN_COUNTS = 1,    // counts a trial takes at least
-    parameter int MAX_FIRST  = 3,    // most counts of the first trial, which also waits out start-up
-    parameter int MAX_COUNTS = 2,    // most counts of a later trial
-    parameter int REACH_Q    = 2,    // the count's remaining move, in quarters of the last change
-    parameter int CW         = 11,
+    parameter int REACH_Q    = 5,    // the count's remaining fall, in quarters of its last fall
+    parameter int MAX_FIRST  = 6,    // most counts of the first trial, which also waits out start-up
+    parameter int MAX_COUNTS = 4,    // most counts of a later trial
+    parameter int CW         = 10,   // a count of 1024 cycles outlasts the watchdog
     // Cycles without a rising sense edge before the search ends at code 15 with fault: 53 us is
-    // twice the latest first edge after reset release (25 us) and thirteen periods at the slowest
-    // untrimmed fsw, and done then still comes within 150 us of reset release.
+    // well past the latest first edge, about 30 us after a release early in the supply ramp, and
+    // thirteen periods at the slowest untrimmed fsw.
     parameter int WATCHDOG   = 1024
 ) (
     input  logic       clk,
@@ -48,25 +47,36 @@ module cal_ctrl #(
     logic [2:0]    counts;
     logic [CW-1:0] cnt;
     logic [CW-1:0] last_count;
-    logic          last_valid;
+    logic          pending;
+    logic          kept_last;
     logic [$clog2(WATCHDOG)-1:0] quiet;
 
-    // A count can still move by REACH_Q quarters of the last change, either way: the loop settles
-    // with about 10 us after start-up and after a code change, and a unit switched on dumps its
-    // floating plate's charge onto F, so the first count after a change may overshoot.
+    // Counts fall towards their settled value after start-up and after a code change alike, so a
+    // count at or below the threshold keeps the bit at once. A drop waits until the count stays
+    // above the threshold by more than REACH_Q quarters of its last fall, or for the trial's last
+    // count, where the last two counts decide together.
     wire [CW-1:0] cnt_next = (&cnt) ? cnt : cnt + 1'b1;
-    wire [CW:0]   change   = (cnt > last_count) ? {1'b0, cnt - last_count} : {1'b0, last_count - cnt};
-    wire [CW:0]   distance = (cnt > CW'(LIMIT)) ? {1'b0, cnt - CW'(LIMIT)} : {1'b0, CW'(LIMIT) - cnt};
-    wire          keep     = (cnt <= CW'(LIMIT));
-    wire [CW+3:0] reach    = REACH_Q * change;
-    wire          enough   = (32'(counts) + 1 >= MIN_COUNTS);
-    wire          agree    = last_valid && (change <= 1);
-    wire          clear    = last_valid && (4 * distance > reach + 4);
+    wire          last_valid = (counts != 0);     // last_count ran at this trial's code
+    wire [CW:0]   pair     = cnt + last_count;
+    wire [CW-1:0] fall     = (last_valid && last_count > cnt) ? last_count - cnt : '0;
+    wire          below    = 4 * (32'(cnt) + 1) <= N_PER * LIMIT;
+    wire          keep     = below || (last_valid && 32'(pair) <= LIMIT);
+    wire          above    = last_valid && 4 * 32'(cnt) > N_PER * LIMIT + REACH_Q * 32'(fall) + 4;
     wire          last     = 32'(counts) + 1 >= ((bitpos == 2'd3) ? MAX_FIRST : MAX_COUNTS);
-    wire          decide   = enough && (agree || clear || last);
+    wire          decide   = keep || above || last;
 
     wire [3:0]    mask     = 4'b0001 << bitpos;
     wire [3:0]    kept     = keep ? code : (code & ~mask);
+
+    // A unit switched on pulls its floating bottom plate to VSS and steps F by the plate's
+    // voltage. The plate holds F's swing from the moment it was switched off, so every trial code
+    // goes out a quarter period after the rising edge, where F crosses its mean, not at the edge,
+    // where F peaks. The quarter is taken from the count that just closed, or for the first trial
+    // from the one period before it.
+    wire [3:0]    trial    = (bitpos == 2'd3) ? 4'b1000
+                           : ((kept_last ? code : (code & ~(mask << 1))) | mask);
+    wire          apply    = pending
+                           && cnt >= ((bitpos == 2'd3) ? last_count / 4 : last_count / (4 * N_PER));
 
     // watchdog
     wire timeout = (state != S_DONE) && !rise && (quiet == WATCHDOG - 1);
@@ -88,53 +98,67 @@ module cal_ctrl #(
             counts     <= '0;
             cnt        <= '0;
             last_count <= '0;
-            last_valid <= 1'b0;
+            pending    <= 1'b0;
+            kept_last  <= 1'b0;
             fault      <= 1'b0;
         end else if (timeout) begin
-            code  <= 4'd15;
-            hold  <= 1'b0;
-            done  <= 1'b1;
-            fault <= 1'b1;
-            state <= S_DONE;
+            code    <= 4'd15;
+            hold    <= 1'b0;
+            done    <= 1'b1;
+            fault   <= 1'b1;
+            pending <= 1'b0;
+            state   <= S_DONE;
         end else begin
             case (state)
                 S_WAIT: begin
                     hold <= 1'b1;
                     if (rise) begin
+                        cnt <= CW'(1);
                         if (edges == 3'(N_START - 1)) begin
-                            code   <= 4'b1000;
-                            bitpos <= 2'd3;
-                            edges  <= '0;
-                            counts <= '0;
-                            cnt    <= CW'(1);
-                            state  <= S_COUNT;
+                            last_count <= cnt;
+                            pending    <= 1'b1;
+                            bitpos     <= 2'd3;
+                            edges      <= '0;
+                            counts     <= '0;
+                            state      <= S_COUNT;
                         end else begin
                             edges <= edges + 1'b1;
                         end
+                    end else begin
+                        cnt <= cnt_next;
                     end
                 end
 
-                // back-to-back counts; the code changes only at the edge that closes a count
+                // back-to-back counts
                 S_COUNT: begin
                     if (rise && edges == 3'(N_PER - 1)) begin
                         edges      <= '0;
                         cnt        <= CW'(1);
                         last_count <= cnt;
-                        last_valid <= 1'b1;
-                        if (!decide) begin
-                            counts <= counts + 1'b1;
+                        if (pending) begin
+                            // the count closed before its code went out
+                            code       <= trial;
+                            pending    <= 1'b0;
+                            counts     <= '0;
+                        end else if (!decide) begin
+                            counts     <= counts + 1'b1;
                         end else if (bitpos == 2'd0) begin
                             code  <= kept;
                             hold  <= 1'b0;
                             done  <= 1'b1;
                             state <= S_DONE;
                         end else begin
-                            code   <= kept | (mask >> 1);
-                            bitpos <= bitpos - 1'b1;
-                            counts <= '0;
+                            kept_last  <= keep;
+                            pending    <= 1'b1;
+                            bitpos     <= bitpos - 1'b1;
+                            counts     <= '0;
                         end
                     end else begin
                         if (rise) edges <= edges + 1'b1;
+                        if (apply) begin
+                            code    <= trial;
+                            pending <= 1'b0;
+                        end
                         cnt <= cnt_next;
                     end
                 end

@@ -1,9 +1,8 @@
 `timescale 1ns/1ps
 
 module cal_ctrl_cosim #(
-    parameter integer MIN_COUNTS = 1,
-    parameter integer MAX_FIRST  = 3,
-    parameter integer MAX_COUNTS = 2
+    parameter integer MAX_FIRST  = 6,
+    parameter integer MAX_COUNTS = 4
 ) (
     // One vector each way, since vlnggen reorders separate ports: din = {sense, rst_n, clk},
     // dout = {fault, tick, count[10:0], done, hold, code[3:0]}.
@@ -14,7 +13,7 @@ module cal_ctrl_cosim #(
     wire       hold, done, fault;
     reg        tick = 1'b0;
 
-    cal_ctrl #(.MIN_COUNTS(MIN_COUNTS), .MAX_FIRST(MAX_FIRST), .MAX_COUNTS(MAX_COUNTS)) u_cal (
+    cal_ctrl #(.MAX_FIRST(MAX_FIRST), .MAX_COUNTS(MAX_COUNTS)) u_cal (
         .clk(din[0]), .rst_n(din[1]), .sense(din[2]), .code(code), .hold(hold), .done(done),
         .fault(fault));
 
@@ -26,5 +25,6 @@ module cal_ctrl_cosim #(
             $display("cal_ctrl: %0.3f us code %0d count %0d", $realtime / 1.0e3, code, u_cal.cnt);
         end
 
-    assign dout = {fault, tick, u_cal.last_count, done, hold, code};
+    wire [10:0] count = u_cal.last_count;
+    assign dout = {fault, tick, count, done, hold, code};
 endmodule

@@ -11,6 +11,9 @@ module cal_ctrl_tb;
     localparam int  NDUMP    = 2;
     localparam int  WATCHDOG = 1024;
     localparam real SPEC_MAX = 150.0e3;
+    localparam int  N_PER    = 2;
+    localparam int  MAX_FIRST  = 6;
+    localparam int  MAX_COUNTS = 4;
 
     logic       clk = 1'b0;
     logic       rst_n;                      // x at time 0, so the first drive to 0 is a negedge
@@ -51,7 +54,10 @@ module cal_ctrl_tb;
     // Each half period runs on the capacitance the loop has settled to at its start. A code change
     // moves it at once to the new value plus dump_frac of it (a switched-on unit's charge dump, which
     // the transistor runs show as an overshoot of the count), and the excess decays with tau_us.
+    // The oscillation starts on start_frac more than code 15's capacitance, as the transistor loop
+    // starts with periods up to three times its settled one.
     real dump_frac;
+    real start_frac = 0.0;
     logic osc_on = 1'b0;
     logic osc_stop = 1'b0;
     logic stop_level = 1'b0;
@@ -66,6 +72,7 @@ module cal_ctrl_tb;
                 ceff = cfb(15);
                 code_seen = 15;
                 wait (osc_on);
+                ceff = cfb(15) * (1.0 + start_frac);
                 #(0.37 * period_ns(ceff, f0_khz));
             end
             if (osc_stop) begin
@@ -92,7 +99,7 @@ module cal_ctrl_tb;
     logic searching = 1'b0;
     logic after_done = 1'b0;
     logic expect_fault = 1'b0;
-    int   bad_code_in_reset, bad_code_change, bad_hold, bad_decision, bad_fault, counted;
+    int   bad_code_in_reset, bad_code_change, bad_hold, bad_decision, bad_fault, counted, trial_counts;
     real  t_first_count, cycles_counted;
 
     task automatic check(input bit ok, input string what);
@@ -104,13 +111,45 @@ module cal_ctrl_tb;
         end
     endtask
 
-    always @(posedge sense) last_rise = $realtime;
+    real rises [3] = '{-1.0e9, -1.0e9, -1.0e9};
+    always @(posedge sense) begin
+        last_rise = $realtime;
+        rises[2] = rises[1];
+        rises[1] = rises[0];
+        rises[0] = $realtime;
+    end
+
+    // A trial code goes out a quarter period after a rising edge: the logic takes the quarter from
+    // the count that just closed (two periods), and starts from the synchronised edge three cycles
+    // late. The first trial's code goes out a quarter of the period before the first count after
+    // the count's first edge, and the final code goes out with done, at the edge.
+    real first_edge, first_period;
+    always @(posedge clk)
+        if (dut.state == dut.S_WAIT && dut.rise && dut.edges == dut.N_START - 1) begin
+            first_edge = rises[0];
+            first_period = rises[0] - rises[1];
+        end
 
     always @(code) begin
-        if (rst_n === 1'b1 && !expect_fault && ($realtime - last_rise) > WINDOW) begin
-            bad_code_change++;
-            $display("  code changed to %0d at %0t, %0.0f ns after the last rising sense edge",
-                     code, $realtime, $realtime - last_rise);
+        real t, dt, expected;
+        t = $realtime;
+        #0.001;
+        if (rst_n === 1'b1 && !expect_fault) begin
+            if (done === 1'b1) begin
+                dt = t - last_rise;
+                expected = 0.0;
+            end else if (code == 4'd8 && dut.bitpos == 2'd3) begin
+                dt = t - first_edge;
+                expected = first_period / 4.0 + 3.0 * TCLK;
+            end else begin
+                dt = t - last_rise;
+                expected = (rises[0] - rises[2]) / (4.0 * N_PER) + 3.0 * TCLK;
+            end
+            if (done === 1'b1 ? dt > WINDOW : $abs(dt - expected) > 3.0 * TCLK) begin
+                bad_code_change++;
+                $display("  code changed to %0d at %0t, %0.0f ns after its edge, %0.0f ns expected",
+                         code, t, dt, expected);
+            end
         end
     end
 
@@ -124,33 +163,45 @@ module cal_ctrl_tb;
         if (rst_n === 1'b1 && fault === 1'b1 && done !== 1'b1) bad_fault++;
     end
 
-    // A bit is decided on a count that lies on the same side of the threshold as the settled
-    // count of the trial code, unless the settled count is within a cycle and a half of it.
+    // A bit is kept or dropped on the side of the threshold where the trial code's settled
+    // four-period count lies, unless that count is within a cycle and a half of it, and no trial
+    // takes more counts than its bound.
     always @(posedge clk) begin
         if (searching && dut.state == dut.S_COUNT && dut.rise && dut.edges == dut.N_PER - 1) begin
             real settled;
             settled = cycles4(code, f0_khz);
             if (counted == 0) t_first_count = $realtime - real'(dut.cnt) * TCLK;
             counted++;
+            trial_counts++;
             cycles_counted += real'(dut.cnt);
-            if (dut.decide && ($abs(settled - LIMIT) > 1.5)
-                    && ((real'(dut.cnt) <= LIMIT) != (settled <= LIMIT))) begin
-                bad_decision++;
-                $display("  bit %0d of code %0d decided on count %0d, settled count %0.1f",
-                         dut.bitpos, code, dut.cnt, settled);
+            if (!dut.pending && dut.decide) begin
+                if ($abs(settled - LIMIT) > 1.5 && (dut.keep != (settled <= LIMIT))) begin
+                    bad_decision++;
+                    $display("  bit %0d of code %0d %s on counts %0d and %0d, settled count %0.1f",
+                             dut.bitpos, code, dut.keep ? "kept" : "dropped", dut.last_count, dut.cnt,
+                             settled);
+                end
+                if (trial_counts > ((dut.bitpos == 2'd3) ? MAX_FIRST : MAX_COUNTS)) begin
+                    bad_decision++;
+                    $display("  bit %0d of code %0d decided after %0d counts", dut.bitpos, code,
+                             trial_counts);
+                end
+                trial_counts = 0;
             end
         end
     end
 
     task automatic run_case(input real f0, input real tau, input real dump, input real reset_at_us,
-                            input real late_us = 0.0);
+                            input real late_us = 0.0, input real start = 0.0, input real done_max_us = 0.0,
+                            input bit ramp_edge = 1'b0);
         int   exp_c, alt_lo, alt_hi, final_code;
         real  t_done, t_counted;
         f0_khz = f0;
         tau_us = tau;
         dump_frac = dump;
+        start_frac = start;
         bad_code_in_reset = 0; bad_code_change = 0; bad_hold = 0; bad_decision = 0; bad_fault = 0;
-        counted = 0; cycles_counted = 0.0;
+        counted = 0; trial_counts = 0; cycles_counted = 0.0;
         searching = 0; after_done = 0; expect_fault = 0;
 
         // Reset through a stand-in for the supply ramp. The oscillator is already running, or
@@ -165,7 +216,13 @@ module cal_ctrl_tb;
         t_release = $realtime;
         searching = 1'b1;
         if (late_us > 0.0) begin
-            #(late_us * 1.0e3);
+            if (ramp_edge) begin
+                #(0.5e3);
+                sense = 1'b1;
+                #(late_us * 1.0e3 - 0.5e3);
+            end else begin
+                #(late_us * 1.0e3);
+            end
             osc_on = 1'b1;
         end
 
@@ -176,7 +233,7 @@ module cal_ctrl_tb;
             #1;
             check(code === 4'd15 && hold === 1'b0 && done === 1'b0, "async reset mid-search");
             #(3.0e3);
-            counted = 0; cycles_counted = 0.0;
+            counted = 0; trial_counts = 0; cycles_counted = 0.0;
             rst_n = 1'b1;
             t_release = $realtime;
             searching = 1'b1;
@@ -193,7 +250,7 @@ module cal_ctrl_tb;
         final_code = code;
         check(done === 1'b1, "done rises");
         check(fault === 1'b0, "no fault at done");
-        check(t_done <= DONE_MAX + late_us * 1.0e3,
+        check(t_done <= ((done_max_us > 0.0) ? done_max_us * 1.0e3 : DONE_MAX + late_us * 1.0e3),
               $sformatf("done %0.1f us after reset release", t_done / 1.0e3));
         #(5 * TCLK);
         after_done = 1'b1;
@@ -312,12 +369,25 @@ module cal_ctrl_tb;
         run_case(242.0, 4.0, 0.07, 0.0, 30.0);
         run_case(242.0, 4.0, 0.07, 0.0, 45.0);
 
+        // Start-up as the transistor loop shows it: the first periods up to 1.7 times the settled
+        // one, settling with 10 us, 10 to 15 us after a release at 20 us of the supply ramp, 25 to
+        // 30 us after one at 5 us. Done within 135 us and 150 us of the release.
+        for (int i = 0; i < NF; i++) begin
+            run_case(fs[i], 10.0, 0.07, 0.0, 15.0, 2.0, 135.0);
+            run_case(fs[i], 10.0, 0.07, 0.0, 30.0, 2.0, 150.0);
+        end
+
+        // Sense rises with VDDD just after an early release and stays high until the loop's first
+        // edge, so the first trial's period spans most of the start-up.
+        run_case(242.0, 10.0, 0.07, 0.0, 30.0, 2.0, 150.0, 1'b1);
+        run_case(300.0, 10.0, 0.07, 0.0, 30.0, 2.0, 150.0, 1'b1);
+
         // watchdog
         run_watchdog(300.0, -1.0, 1'b0);
         run_watchdog(300.0, -1.0, 1'b1);
         run_watchdog(300.0, 15.0, 1'b0);
         run_watchdog(300.0, 40.0, 1'b1);
-        run_watchdog(242.0, 80.0, 1'b0);
+        run_watchdog(242.0, 45.0, 1'b0);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "cal_ctrl_tb failed");

@@ -22,16 +22,30 @@ def devices(lines):
     return [fingers.device(line) for line in lines if fingers.device(line)]
 
 
-def test_fingers_in_either_orientation_add_up():
+def test_fingers_in_either_orientation_become_one_line_with_m():
     merged = fingers.merge(NETLIST.splitlines(True))
     pmos = [d for d in devices(merged) if d[2] == "GP"]
     assert len(pmos) == 1
     name, drain, gate, source, bulk, model, params = pmos[0]
     assert (name, drain, source) == ("X0", "OUT", "VDD")
-    assert fingers.value(params["w"]) == pytest.approx(20e-6)
-    assert fingers.value(params["ad"]) == pytest.approx(3.8e-12)
-    assert fingers.value(params["ps"]) == pytest.approx(20.76e-6)
-    assert params["ng"] == "2"
+    assert fingers.value(params["w"]) == pytest.approx(10e-6)
+    assert fingers.value(params["ad"]) == pytest.approx(1.9e-12)
+    assert fingers.value(params["ps"]) == pytest.approx(10.38e-6)
+    assert (params["ng"], params["m"]) == ("1", "2")
+
+
+def test_mixed_widths_add_up_as_fingers():
+    netlist = [
+        ".subckt pair A B S",
+        "X0 A G S S sg13_hv_nmos ad=1p pd=5u as=1p ps=5u w=5u l=1u",
+        "X1 A G S S sg13_hv_nmos ad=2p pd=9u as=2p ps=9u w=10u l=1u",
+        ".ends pair",
+    ]
+    (device,) = devices(fingers.merge(netlist))
+    params = device[6]
+    assert fingers.value(params["w"]) == pytest.approx(15e-6)
+    assert fingers.value(params["ad"]) == pytest.approx(3e-12)
+    assert params["ng"] == "2" and "m" not in params
 
 
 def test_different_gate_or_length_stays_apart():
@@ -39,7 +53,7 @@ def test_different_gate_or_length_stays_apart():
     assert len(merged) == 5
     pair = {d[0]: d for d in merged if d[4] == "S"}
     assert set(pair) == {"X3", "X4", "X5"}
-    assert all(d[6]["ng"] == "1" for d in pair.values())
+    assert all((d[6]["ng"], d[6]["m"]) == ("1", "1") for d in pair.values())
 
 
 def test_other_lines_are_kept():
@@ -65,6 +79,7 @@ def test_missing_netlist_fails(tmp_path):
     "X0 OUT GP VDD VDD sg13_hv_pmos ad=1.9p w=10u l=",
     "X0 OUT GP VDD VDD sg13_hv_pmos ad=1.9p w=ten l=0.4u",
     "X0 OUT GP VDD VDD sg13_hv_pmos ad=1.9p l=0.4u",
+    "X0 OUT GP VDD VDD sg13_hv_pmos ad=1.9p w=10u l=0.4u m=2",
 ])
 def test_garbled_device_fails(tmp_path, line):
     path = tmp_path / "bad.spice"

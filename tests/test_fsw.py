@@ -1,5 +1,3 @@
-"""Unit tests of backphasedriver.fsw on synthetic waveforms with known answers."""
-
 import math
 import subprocess
 
@@ -50,16 +48,38 @@ def test_offset_over_whole_periods():
     assert out["offset_mv"] == pytest.approx(12.0, abs=0.3)
 
 
-def test_power_efficiency_and_current():
+def loaded(across, current):
     v = vectors(300e3, 300e3)
     t = v["time"]
-    v["i(vvdd)"] = np.full_like(t, -1e-3)          # 1 mA out of the supply's + terminal
-    v["v(la)"], v["v(lb)"] = np.full_like(t, 0.16), np.zeros_like(t)   # 0.8 mW in 32 ohm
-    out = fsw.figures(v, vdd=VDD)
-    assert out["idle_ma"] == pytest.approx(1.0, rel=1e-6)
-    assert out["pin_mw"] == pytest.approx(3.3, rel=1e-6)
-    assert out["pout_mw"] == pytest.approx(0.8, rel=1e-6)
-    assert out["efficiency_pct"] == pytest.approx(0.8 / 3.3 * 100, rel=1e-6)
+    v["i(vvdd)"] = np.full_like(t, -current)       # out of the supply's + terminal
+    v["v(la)"], v["v(lb)"] = np.full_like(t, across), np.zeros_like(t)
+    return v
+
+
+def test_power_efficiency_and_current():
+    out = fsw.figures(loaded(1.6, 30e-3), vdd=VDD)           # 80 mW in 32 ohm
+    assert out["idle_ma"] == pytest.approx(30.0, rel=1e-6)
+    assert out["pin_mw"] == pytest.approx(99.0, rel=1e-6)
+    assert out["pout_mw"] == pytest.approx(80.0, rel=1e-6)
+    assert out["efficiency_pct"] == pytest.approx(80.0 / 99.0 * 100, rel=1e-6)
+
+
+@pytest.mark.parametrize("across", [0.0, 0.012, -0.15])
+def test_no_efficiency_at_idle(across):
+    out = fsw.figures(loaded(across, 0.5e-3), vdd=VDD)
+    assert out["idle_ma"] == pytest.approx(0.5, rel=1e-6)
+    assert "efficiency_pct" not in out
+
+
+def test_efficiency_from_the_smallest_index():
+    out = fsw.figures(loaded(-fsw.INDEX_MIN * VDD * 1.01, 5e-3), vdd=VDD)
+    assert out["efficiency_pct"] > 0
+
+
+def test_idle_run_prints_no_efficiency(capsys):
+    fsw.show(fsw.figures(loaded(0.0, 0.5e-3), vdd=VDD))
+    printed = capsys.readouterr().out
+    assert "idle_ma = 0.5" in printed and "efficiency" not in printed
 
 
 @pytest.mark.parametrize("high, low", [("p", "n"), ("n", "p")])

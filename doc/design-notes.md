@@ -137,32 +137,37 @@ its edge times back.
   -0.42 V with Nx = 1000, against -1.17 V and -0.78 V without. That is a fix for the next change of
   the leg (a clamp from each output to each rail, drawn with the core); it was not built here,
   since every whole-driver run would have to be made again.
-- The clamps built (branch schottky-clamp, commit 7c32f00, not merged): three 10 x 10 arrays of
-  the kit's schottky PCell from each output to each rail, drawn under the leg's nmos units and over
-  its pmos units, Metal3 straps into the leg's Metal4 stripes, and contacts added along the top and
-  bottom of each tie ring (DRC LU.d1 found 6 um without one). A schematic with Nx = 10 Ny = 10 was
-  read by LVS as 10 units against the 100 drawn, so the schematic gives each array as Nx = 100,
-  Ny = 1, which simulates with the same area and series resistance. Magic can't extract the
-  kit's schottky, so it extracts a copy of the layout without the clamps and the clamps' lines are
-  put back into the extracted netlist; LVS of the whole core runs through the kit's KLayout deck.
-  signoff run signoff/core.toml passed (DRC 0, LVS match, dead time 2.59 ns at worst), and the core
-  grew to 78,127 um2. In signoff run signoff/backphasedriver.toml (2026-12-23, 10:15 to 11:12) eff
-  vmax fell to 4.01, 3.39, 3.36 and 4.31 V at tt, slow_cold, slow_hot and fast_cold, inside VDD +
-  0.8 V at every corner, with efficiency 91.72, 91.12, 89.78 and 92.70 %. cal chose the same codes
-  (6, 3, 1, 13) at 290.45 to 296.19 kHz, and the idle current at tt rose from 0.542 to 0.622 mA.
-  The crossings chose the same codes (2, 11, 11, 2) at 292.67 to 298.47 kHz (signoff sim
-  tests/crossings.toml cal).
-- The same run failed mc_lock: mismatch sample 25 at slow_cold reads a phase of 5.05 % against the
-  5 % of the lock test (4.92 % before the clamps), with a gap of 0.0067 %. Read edge by edge, its
-  phase rises with the period's settling (4.29 % at 97 us, 4.94 % at 125 us, 5.07 % at 157 us), so
-  it is a static phase error from the p-n mismatch and not a run that ended early. Cause: the
-  coupling leaves sample 25 with almost no margin, and any small change of the output node moves
-  it across the test. The clamps are therefore not merged; the fix is a stronger coupling (a
-  smaller Rk, with Rin raised to keep the gain at 2), sized from the lock range against the 3-sigma
-  p-n mismatch, which every whole-driver run then has to show again. Sample 25 on signoff's deck
-  with the clamps (ngspice by hand, 2026-12-23, Rin not yet matched to the gain): Rk/2 of 42.9 k
-  gives a phase of 4.29 % and Rk/2 of 32.2 k 3.08 %, so the phase goes about as Rk, and fsw moves
-  from 282.05 to 280.73 and 278.57 kHz, so the bank's centre has to be checked again with it.
+- The clamps were first built on a branch and not merged, since with them mismatch sample 25 at
+  slow_cold read a phase of 5.05 % against the 5 % lock test (4.92 % before). That branch was lost
+  and the clamps were drawn again with a stronger coupling (Lock margin and coupling, below).
+- The leg as a netlist, per finger: each leg device is now one line with ng = 1 and m equal to its
+  finger count and each finger's junction areas, in cells/output_leg.spice and in the merged
+  extraction (backphasedriver.fingers writes every merged group of equal fingers that way). eff at
+  tt on the extracted core without clamps then read vmax 4.21 V (4.71 V with the leg as one
+  instance a device) and 91.95 % (signoff sim eff, 2026-12-24), still 0.11 V beyond VDD + 0.8 V.
+- The clamps: three 10 x 10 arrays of the kit's schottky from each output to each rail (300 units
+  of 1 x 0.3 um a clamp), drawn beside the leg in rows of two, the VSS clamp under the nmos units
+  and the VDD clamp over the pmos units. Metal3 anode and cathode plates go by Via3 into the leg's
+  Metal4 stripes, which run on over the arrays, and substrate contacts line the top and bottom of
+  each tie ring. The core grew from 65,323 to 77,637 um2. Magic can't extract the kit's schottky,
+  so the Makefile extracts a copy of the layout and the leg without the clamps and puts the leg's
+  clamp lines back into the extracted netlist; signoff's LVS reads the clamps through the kit's
+  KLayout deck. signoff run signoff/core.toml (2026-12-24): DRC 0, LVS match of 78 devices, dead
+  time 2.62 to 7.04 ns, both planted faults caught. eff with the clamps (signoff sim, 2026-12-24,
+  before the coupling change): vmax 3.96, 3.37, 3.34 and 4.24 V at tt, slow_cold, slow_hot and
+  fast_cold, within VDD + 0.8 V at every corner, efficiency 91.72, 91.12, 89.79 and 92.71 %.
+- Two arrays a clamp (200 units, 71,480 um2, scratch tree) also met the budget, but with 0.072 V
+  left at slow_cold against 0.126 V with three; the spike moves with the edges, so three were kept.
+- DRC M3.f: the anode and cathode Metal3 plates over each row stood 0.4 um apart, where plates
+  wider than 5 um with more than 10 um of parallel run need 0.6 um. Fix: 0.7 um.
+- LVS listed the clamps as only in the layout and only in the schematic while the schematic lines
+  carried w = 0.3u l = 1u, which the device of the kit's KLayout deck doesn't carry. Fix: the lines
+  give no size, and the layout draws the model's default unit.
+- The kit's KLayout LVS script run by hand (run_lvs.py) read the project's X lines of kit devices
+  as subcircuit calls and compared against an empty schematic, and it counts a schottky by m, not
+  Nx. Signoff's own LVS reads Nx, so no separate KLayout run is kept.
+- A line with Nx = 100, Ny = 1 simulates the junction area of a 10 x 10 array but a substrate
+  junction of 751 um2 against about 625 um2 drawn, about 13 fF more a line to the substrate.
 
 ## Core layout (layout/core.py; signoff run signoff/core.toml, 2026-12-22)
 - DRC NW.e1: the n-well must enclose a well tap by 0.62 um inside thick oxide. Fix: 0.8 um.
@@ -299,3 +304,143 @@ its edge times back.
   (no edges after 120 us). These inputs put 2.0 to 3.0 V of DC across the bridge, two to three
   times the 1.0 V full scale, so the loop saturates there. Not mended: the record stops at the
   last index that ran (0.625 at slow_hot, 90.83 %; 0.5 at tt, 91.94 %).
+
+## Lock margin and coupling (mc at slow_cold; ngspice on signoff's decks of single samples, 2026-12-24)
+- The first coupling, Rk/2 = 50 k with RfbA = RfbB = 100 k, left mismatch sample 25 at a phase of
+  4.92 % against the 5 % in-phase test, and 5.05 % with Schottky clamps on the outputs. The phase
+  is a static error from the p-n mismatch, so the margin has to come from a smaller spread or a
+  stronger coupling.
+- Free-running spread with the coupling open (Rk disconnected from K, samples 25, 9 and 27, 130 us
+  runs): the polarities still pull on each other through the bridge load, and where their edges beat
+  the P output shows short periods, so the median period of each polarity was read instead of the
+  edge count. Sample 25 runs 0.73 % apart (P slower) in both windows from 80 to 130 us, samples 9
+  and 27 settle towards 0.30 and 0.24 % from 1.7 and 0.8 % in the window before. The 30 seeds were
+  not run this way: each run took about 22 min with the machine loaded, and the load coupling makes
+  the figure a lower bound rather than a free-running one.
+- The comparator's averaged delay (rising and falling, so its offset cancels) spreads by 0.39 ns
+  sigma over 20 mismatch samples at slow_cold (comparator_delay, 21.7 ns mean). With the mismatch
+  switched off in every device but one group (mm_ok = 0, which keeps each sample's draws), the
+  gain-stage loads give 0.38 ns rms, the output pair 0.26, the tail mirrors 0.10, the
+  current-starved stage about 0.16 and the input pairs 0.01 ns. Against a loop delay of about
+  35 ns, 0.39 ns a comparator is about 0.8 % of fsw between the polarities, the whole of the spread
+  the phases imply.
+- Larger matched devices in the comparator did not narrow it. The gain-stage loads at four times
+  their area (3u/1u and 2u/1u) lengthened the delay by 10 % and read 0.448 ns sigma; with the output
+  pair and its mirror also at four times their area the delay grew by 26 to 30 % and read 0.434 ns
+  (20 samples each, schematic comparator, slow_cold). Neither was kept, since a slower comparator
+  also costs the bank's reach, and the margin was bought with coupling.
+- Coupling sweep on sample 25 with the clamps and the per-finger leg (170 us, edges after 120 us):
+  Rk/2 = 25 k gives 2.26 %, 22 k 1.97 % and 20 k 1.77 %, with Rin raised to hold the gain at 2.
+  Sample 9 at 22 k reads 1.58 % (3.89 % at 50 k). The phase goes about as Rk.
+- The noise gain 1 + RfbA/(Rk/2) + Rt/Rin grows with the coupling (7.5 at 22 k with equal feedback
+  resistors). RfbA = 75 k and RfbB = 150 k keep RfbA || RfbB, so tau and the coupling ratio stay,
+  while the noise gain falls to 6.4: sample 25 then reads the same phase (1.96 %) and 9.82 mV of
+  offset against 11.55 mV with equal resistors. Taken: RfbA 75 k, RfbB 150 k, Rk/2 22 k, Rin 368 k.
+  Samples 27, 16 and 10 then read 1.39, 1.11 and 0.91 % (3.25, 2.53 and 2.31 % at 50 k).
+- The stronger coupling costs loop gain for the differential signal and raises the noise gain. The
+  model bench at slow_cold (signoff sim on a scratch configuration with these resistors,
+  2026-12-24) reads THD 0.0106 % against 0.00525 % before, just over the 0.01 % stretch, and noise
+  51.1 uV against 35.6 uV, of which RfbB gives 33.3 uV. Its lock range grows from 2.47 to 3.01 %
+  of fsw, less than the phases fell, since the model's range is read with an anti-phase start.
+- With the stronger coupling the phase settles sooner. Read in 40 us windows on samples 25 (both
+  resistor sets) and 9, the phase ending at 140 us is within 0.03 % and the offset within 0.06 mV
+  of their values at 170 us, and at 130 us within 0.06 % and 0.16 mV. fsw still creeps by about
+  0.15 % after 150 us, but mc has no row on it.
+- mc at tt, code 6, no mismatch, with these resistors and the clamps: 294.88 kHz against 296.4 kHz
+  before, idle 0.626 mA.
+
+## Run time, second round (mc at tt and slow_cold on a frozen copy of the cells; signoff sim, 2026-12-24)
+- The dummy level shifter on CMPN was a whole level_shift of about 50 devices, where only the SENSE
+  down-shifter's input pair loads CMPP. Fix: cells/driver.spice hangs exactly that pair on CMPN
+  (sg13_hv pmos 2u/0.4u from VDDD and nmos 0.6u/0.45u, drains on a node of their own). mc at tt
+  without mismatch, side by side: 339.3 s of transient analysis against 387.7 s, fsw 296.14 kHz
+  and idle 0.5406 mA in both. Samples 1 and 2 at tt read 296.457 and 297.240 kHz against 296.459
+  and 297.243 kHz, and their offsets move by under 0.03 mV.
+- The 'timestep too small' stops that name ibias are Newton failures elsewhere. ngspice names the
+  first node in its list whose update exceeds its tolerance, and ibias is the first node that no
+  voltage source holds. One stop (mc at tt, reltol = 1e-3, 28.52 us) rerun with every node saved
+  showed both comparators' output stages mid-edge, xcmp_o1 moving 1.2 V in one 5 ns step, while
+  ibias held still to 1 uV. Stress runs at tt over 60 us with the 5 ns cap:
+
+  | bias cell | reltol 5e-4 | reltol 1e-3 | chgtol 1e-13 | chgtol 1e-14 |
+  |---|---|---|---|---|
+  | 2 pF MIM on the diode (as built) | ran | stop 28.52 us | stop 28.52 us | ran |
+  | as built, bias cell and IBIAS source written last | | ran | ran | ran |
+  | 500 k rhigh from the diode to the mirror gates, 2 pF there | stop 56.45 us | | ran | |
+  | the same, written last | ran | | | |
+  | the same with the 2 pF MIM kept on the diode | stop 50.47 us | | stop 32.41 us | |
+  | as built, KLU | | stop 32.29 us | ran | |
+  | as built, pivrel = 1e-2 | | ran | stop 35.57 us | |
+
+  Every stop names ibias, including the filtered variants, whose diode node stayed within 0.2 uV
+  for 6 us before the stop, and the same deck with its lines reordered runs through. The bias cell
+  therefore stays as built, since the node is not what fails, and mc keeps its 5 ns cap: 10 ns
+  would save 11 % of the iterations (fsw within 0.005 %, phase within 0.004 %, offset within
+  0.02 mV at tt), but only 5 ns has run all 30 samples at slow_cold.
+- mc's length. Samples 1 and 2 at slow_cold run to 300 us with the first coupling settle within
+  0.1 % of phase from 130 us and within 0.1 mV of offset from 140 to 150 us, with a constant of
+  14 to 20 us, and the worst samples of the last CI run still moved by up to 0.08 mV between 160 and
+  170 us. The stronger coupling settles sooner (Lock margin and coupling), so mc now ends at 140 us
+  and judges edges after 95 us, and eff ends at 140 us with edges after 90 us, where its efficiency
+  reads within 0.05 % of the 170 us run at every corner (eff raw files of the clamp runs, read in
+  windows).
+- method = trap in place of gear took 18 % fewer iterations on sample 1 at tt, but sample 2 stopped
+  with 'timestep too small' at 140.1 us. trtol = 10 took 6 to 7 % fewer and moved sample 2's phase
+  from 0.419 to 0.502 %. Neither was adopted. The raw file holds nine vectors, and the analysis takes
+  339.3 s of the run's 340 s, so the saved vectors are no lever.
+- An mc sample at slow_cold takes about 337,000 iterations at 1.2 to 1.6 ms, 7 to 8 CPU-minutes,
+  against the 4.7 that a 30 minute CI needs; the run budget stays on the pending list.
+- The idle cal run printed an efficiency of 2.4e-13 %. Fix: backphasedriver/fsw.py prints
+  efficiency_pct only when the mean voltage across the load is at least 5 % of VDD, a modulation
+  index of 0.05, half the sweep's lowest index.
+
+## Calibration from an early reset (cal, cal_early, tb/cal_ctrl_tb.sv; signoff sim, 2026-12-24)
+- With RST_N released at 5 us, halfway up the supply ramp, DONE came at 159.74 us at tt, as in the
+  nominal run, so calibration ended 154.7 us after release (limit 150 us). Cause: the search cannot
+  start before the loop, and the loop's start does not depend on the release. F starts at 0 V and
+  charges through RfbA from OUT, which is held high through the ramp, with the whole bank on
+  (tau about 9.6 us at code 15), and the integrator winds up until F passes VCM. The first edges
+  come 22 to 35 us into the run with F swinging about 2.7 times its settled amplitude, and the
+  period's excess then falls by a factor of about 0.69 a period at every corner (tt, code 8:
+  123, 104, 92, 84, 79, 76 cycles against 68 settled). The first trial (code 8) needed three
+  four-period counts to see through that tail.
+- Every later trial paid for a unit switched on. A unit switched off at a rising SENSE edge keeps
+  its floating bottom plate at the F of that moment, and the edge is where F peaks. Switched on
+  later, at another edge, the plate is pulled to VSS and steps F by the difference: about 20 mV
+  at tt when unit 4 came on at 90.9 us (cal at tt, clean-clone CI of 2026-12-23). The next periods
+  ran 4 to 13 % long (tt, code 4 to 6: 70.5 cycles against 64.9 settled; fast_cold, code 8 to 12:
+  73.1 against 64.4) and decayed like the start-up, so a trial near the threshold took two counts.
+  Fix: a trial code goes out a quarter period after the rising edge, where F crosses its mean, so
+  the plate is switched on near the voltage it was switched off at. In the runs since, the first
+  count after a change reads within one or two cycles of the next (cal_ibias at fast_cold with
+  IBIAS -20 %: code 12 read 138 then 139).
+- Counts are now two periods long, back to back. A count falls towards its settled value after
+  the start and after a change, so a count at or below the threshold (132 cycles, half of 266 less
+  one for the count's own cycle) keeps the bit at once. A drop waits until the count stays above
+  the threshold by more than 1.25 times its last fall, or for the trial's last count (six on the
+  first trial, four later), where the last two counts, four periods together, are held against
+  266. The threshold is the same 288.7 kHz. The first count after a change may still read one or
+  two cycles low (the same run, code 11: 134 then 136), so a keep on one count can land up to
+  about 1 % under 288.7 kHz.
+- The first cut of that change added 16 flip-flops (the pending code and its delay), and the flow
+  reported one max_fanout violation: the clock tree's root drove 16 leaf buffers against the
+  Liberty limit of 8. Fix: the pending code is rebuilt from one kept bit, its delay from the count
+  that just closed, the count's validity from the trial's count of counts, and counts are 10 bits
+  wide (1024 cycles outlast the watchdog). The logic has 55 flip-flops, as before, and the tree's
+  root drives 8 leaf buffers, so one more flip-flop may bring the violation back.
+- Reading the cal_early run at slow_cold: the first trial's quarter period came from one period
+  doubled into a 10-bit count. SENSE rises with VDDD just after a release at 5 us at the slow
+  corners, the logic takes that as the first edge, the "period" to the loop's first edge is about
+  29 us, and the doubled count wrapped, so code 8 went out 0.6 us after the edge instead of a
+  quarter period. Fix: the first quarter is taken from the period itself, and the testbench gained
+  a start-up case with a SENSE edge from the ramp. When the ramp edge is taken, the first code
+  still goes out at a quarter of a period that spans the ramp, at no set phase of F.
+- Results on the clamps and the reduced dummy, before the coupling change (signoff sim on a scratch
+  copy of the configuration with cal_early added): DONE after release with the release at 20 us
+  (cal): tt 114.06, slow_hot 115.73, slow_cold 105.62, fast_cold 94.16 us, against 139.74, 129.84,
+  139.06 and 126.61 us before (CI of 2026-12-23). With the release at 5 us (cal_early): tt 129.27,
+  slow_hot 131.04, slow_cold 119.53, fast_cold 101.98 us. fsw after the trim 289.4 to 295.2 kHz.
+- The loop's start-up sets most of what is left. In a trial deck (cal_early at tt with each F held
+  at VCM by an ideal switch until 10 us, the end of the ramp) the first count closed at 30.2 us
+  against 53.1 us, and DONE came 89.4 us after release against 129.3 us. Not built: the switch
+  needs a reset on the VDD side, which the level shifter does not carry today.
