@@ -5,14 +5,17 @@ The plan was reviewed twice, before any circuit existed (R1 to R11) and after th
 whole-driver runs (R12 to R20), each time by reading the requirements, the plan and the measured
 figures and working concrete cases by hand. The first landing was then read against the revised
 plan and measured again, which gave the repairs V1 to V13. Case S1 came from a second reading of the
-plan. Every finding below held for the plan as it then stood. The table gives the failing case,
+plan. The drawn core was then measured again (W1 to W8) and the revised plan read once more (R21 to
+R25). Every finding below held for the plan as it then stood. The table gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it.
 
 Severity is high where a binding row fails or the part can misbehave in use, medium where a row is
 met without its margin or a budget is exceeded, and low where only a test or a record is missing.
-Figures name the run that made them. "signoff sim" runs were made on 2026-12-22 and 2026-12-23 at
-one thread a run with the configuration signoff/backphasedriver.toml unless another is named; the
-runs of 2026-12-23 are on the circuits of this landing, with the core extracted in both polarities.
+Figures name the run that made them. "signoff sim" runs were made on 2026-12-22 to 2026-12-24 at
+one thread a run with the configuration signoff/backphasedriver.toml unless another is named, with
+the core extracted in both polarities. Runs of 2026-12-23 are on the previous landing's circuits;
+the W and R21 to R25 rows give runs of 2026-12-24 on this landing's circuits, and "CI" there is the
+clean-clone run of commit 8a1614b.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +45,9 @@ runs of 2026-12-23 are on the circuits of this landing, with the core extracted 
        (python -m backphasedriver.model --params backphasedriver/params/slow_cold.json --lock),
        gives a free-running P-N difference; their RMS is 0.61 %, so 3 sigma is 1.83 % against the
        2.47 % lock range, 1.35 times and not the 3 times asked for. The worst sample (25) sits at
-       2.39 %, 97 % of the range. The margin is not met: W1 carries the repair.
+       2.39 %, 97 % of the range. The margin was not met then: W1 carries the repair. With the
+       stronger coupling of W1 the model's lock range is 2.90, 3.01, 4.18 and 3.04 % (model bench in
+       the CI run of 2026-12-24), and the same 30 seeds read a phase of at most 1.94 %.
    * - R2
      - A HOLD short between F_P and F_N opens the differential loop: 2 to 3 mV of offset
        difference gives about 1 V of differential DC, and the search over-trims.
@@ -67,6 +72,8 @@ runs of 2026-12-23 are on the circuits of this landing, with the core extracted 
      - medium
      - Rin = 200 k against the differential transresistance of 400 k.
      - eff at tt (first landing): mean OUTP - OUTN 1.680 V for 0.825 V in, a gain of 2.037.
+       With the coupling of W1, Rin = 368 k against 735 k (model bench passives at tt), eff at tt
+       in the CI run of 2026-12-24: 1.647 V for 0.825 V in, a gain of 1.997.
    * - R5
      - The first-harmonic phase condition and the relay solution give 328 and 301 kHz.
      - medium
@@ -99,13 +106,15 @@ runs of 2026-12-23 are on the circuits of this landing, with the core extracted 
        35.57, 43.49 and 32.57 uV at tt, slow_cold, slow_hot and fast_cold, a .noise estimate,
        missed at every corner and printed unmet (pending list). At tt the integrator gives
        24.2 uV, Rin 18.2, RfbB 19.3, Rk/2 9.1 and RfbA 6.4 uV, so the resistors together exceed
-       the amplifier; the plan's hand estimate for the first cut was about 43 uV.
+       the amplifier; the plan's hand estimate for the first cut was about 43 uV. With the coupling
+       of W1 (noise gain 6.4): 53.83, 51.07, 62.22 and 46.63 uV (CI run of 2026-12-24), see R21.
    * - R10
      - Device voltage above the hv rating: the off device sees VDD plus a diode drop in dead time.
      - medium
      - Every device on a VDD-level net is sg13_hv; the budget is one diode drop (0.8 V) beyond each
        rail; cal and eff print vmax_v and tover_ns.
-     - vmax_v in cal and eff at every corner; see V7.
+     - vmax_v in cal and eff at every corner; see V7. Met at every corner since the clamps of W2
+       and R23.
    * - R11
      - CI run time over the limit on 2 cores.
      - medium
@@ -288,77 +297,124 @@ runs of 2026-12-23 are on the circuits of this landing, with the core extracted 
      - mc at slow_cold, code 6: the worst phase is 4.92 % (sample 25) against the 5 % of the lock
        test, and 5.05 % with the Schottky clamps; rerun to 330 us it settles at 4.963 %.
      - high
-     - Not built yet. The plan's fix is to shrink the P-N mismatch at its source, then raise the
-       coupling until the worst phase is at most 2.5 %. The model's lock range (R1) gives the
-       coupling's reach against mismatch.
-     - mc_lock row (met at 4.92 %); the lock range from the model bench, R1 above.
+     - The spread was taken apart first. The comparator's averaged delay spreads by 0.39 ns sigma
+       at slow_cold (comparator_delay, 20 samples), the whole of what the phases imply, and with the
+       mismatch left in one group of devices at a time the gain-stage loads give 0.38 ns rms and the
+       output pair 0.26 ns. The same loads at four times their area read 0.448 ns and lengthened the
+       delay by 10 %, and with the output pair also enlarged 0.434 ns and 26 to 30 % (design notes),
+       so the margin was bought with coupling: Rk/2 = 22 k, RfbA = 75 k, RfbB = 150 k and
+       Rin = 368 k, so (RfbA || RfbB)/(Rk/2) = 2.3, the gain stays 2 and the noise gain is 6.4.
+       The free-running spread with Rk open was read on samples 25, 9 and 27 only (0.73, 0.30 and
+       0.24 %), since the bridge load still couples the polarities there and each run took about
+       22 min; the 30 seeds were not run that way.
+     - mc_phase, the project's own row (at most 2.5 % over the 30 samples at slow_cold): worst 1.94 % (sample 25), then 1.52, 1.37 and 1.10 % (samples 9, 27, 16), in the CI run of
+       2026-12-24 (commit 8a1614b).
+       Sample 25 on signoff's deck with the clamps and the per-finger leg (ngspice, 2026-12-24):
+       2.26 % at Rk/2 = 25 k, 1.97 % at 22 k, 1.77 % at 20 k, 1.96 % with the lower RfbA.
    * - W2
      - The leg written as one instance of 260 or 900 fingers linearises its body diode above the
        kit's IMAX: 55 mA reads -11.93 V as one instance against -0.97 V per finger.
      - high
-     - Not built yet: the leg as one line with ng = 1 and m equal to its finger count, then the
-       Schottky clamps.
-     - device_voltage on the pending list.
+     - Each leg device is one line with ng = 1 and m equal to its finger count and each finger's
+       junction areas, in cells/output_leg.spice and in the merged extraction
+       (backphasedriver.fingers). Then the clamps (R23).
+     - eff at tt with the per-finger leg and no clamps (signoff sim, 2026-12-24): vmax 4.21 V,
+       91.95 %. With the clamps: vmax_v in cal and eff at every corner, in the CI run of 2026-12-24 eff reads 3.92, 3.34, 3.30 and 4.21 V and cal 3.48, 2.89,
+       2.83 and 3.82 V at tt, slow_cold, slow_hot and fast_cold, within VDD + 0.8 V at each. device_voltage is
+       off the pending list.
    * - W3
      - mc's 30 samples take about 300 of CI's 437 CPU-minutes.
      - medium
-     - Not built yet: the dummy level shifter reduced to the load it presents, mc's length from the
-       settling of phase and offset.
-     - run_budget on the pending list.
+     - The dummy level shifter on CMPN is now the down-shifter's input pair alone (339 against
+       388 s of analysis for mc at tt, figures within 0.03 mV and 0.002 kHz). mc ends at 140 us and
+       eff at 140 us, from the settling of phase, offset and efficiency with the stronger coupling.
+       The stops that name ibias were traced to Newton failures at the comparators' edges, so the
+       bias cell stays and mc keeps its 5 ns cap; trap, trtol = 10, a 10 ns cap and an RC bias
+       filter were measured and not taken (design notes).
+     - The CI run of 2026-12-24 (commit 8a1614b) took 43.8 min of wall time and 299 CPU-minutes
+       on 8 cores (76.7 min and 545 CPU-minutes on 2026-12-23); an mc sample took 6 to 7 min with
+       eight runs side by side. run_budget stays on the pending list.
    * - W4
      - RST_N released at 5 us, during the supply ramp: DONE 154.7 us after release (limit 150 us).
      - high
-     - Not built yet. The watchdog added to the logic ends a search that sees no switching, but it
-       does not shorten a normal search. The datasheet states that RST_N is characterised for a
-       release after the supplies have settled.
-     - None yet.
+     - The search counts two periods at a time, back to back, keeps a bit on one count at or below
+       the threshold, and puts each trial code out a quarter period after the edge, where a unit
+       switched on steps F by little. The benches release RST_N at t_release; cal_early releases
+       it at 5 us.
+     - cal_time_early, the project's own row at slow_hot, where DONE comes last: 131.14 us in the CI run of 2026-12-24, and 115.10 us at tt (signoff sim).
+       cal_time_margin, the project's own row of 135 us at every corner: 99.42, 105.26, 116.14 and 80.05 us at tt, slow_cold, slow_hot and
+       fast_cold (CI). The logic
+       testbench passes 943 checks, with start-up cases whose loop starts 15 and 30 us after
+       release.
    * - W5
      - IBIAS -20 % at slow_hot ends at code 0 and +20 % at fast_cold at code 15: the bank is used up.
      - medium
-     - Not built yet. The datasheet states that calibration is characterised at 10 uA only.
-     - None yet.
+     - The datasheet's operating conditions give the IBIAS range over which calibration holds the
+       aimed 284 to 314 kHz.
+     - cal with IBIAS scaled by a second source in the bench (signoff sim on a scratch copy of the
+       cal deck, 2026-12-24): at slow_hot 8, 9 and 12 uA end at codes 0, 0 and 2 and 278.85, 287.43
+       and 291.10 kHz; at fast_cold at codes 9, 11 and 15 and 292.61, 292.50 and 298.14 kHz. The
+       aimed 284 to 314 kHz holds from 9 to 12 uA, and 8 uA at slow_hot stays inside the 276 kHz
+       limit at the bank's end.
    * - W6
      - cells/integrator.spice holds a 0 V source in its output path as the AC bench's probe.
      - low
-     - Not built yet: the probe moves into the bench.
-     - integrator_ac, unchanged in figure once moved.
+     - The integrator brings out its amplifier output (VO) beside VINT, the polarity joins them, and
+       the AC bench breaks the loop between them with its own source.
+     - integrator_ac on the schematic before and after the move, with the first coupling
+       (signoff sim, 2026-12-24): 64.72, 71.547, 67.139 and 60.652 deg at tt, slow_cold, slow_hot
+       and fast_cold, both times. With RfbB now 150 k in the bench: 63.72, 70.56, 66.18 and 59.60 deg (CI).
    * - W7
      - backphasedriver/fsw.py opens with a usage summary and points at plan findings; the plan's
        run budgets were never near the measured run times.
      - low
-     - Not built yet.
-     - Reading the file; README run times.
+     - The summary and the references are gone; the README gives the run times measured here.
+     - Reading the file; the README.
    * - W8
      - On a clean clone, make typ took 16.2 min, the README's fsw command fails in a fresh shell
        without the venv, and the idle run prints an efficiency of 2.4e-13 %.
      - low
-     - Not built yet.
-     - The README's commands in a fresh shell.
+     - The README's commands call .venv/bin/python and give make typ's run time. fsw.py prints an
+       efficiency only where the mean voltage across the load is at least 5 % of VDD.
+     - make typ in this checkout (2026-12-24): 639 s of wall time, with seven other runs on the
+       machine. In a fresh shell with an empty HOME the README's fsw and model commands ran as
+       typed on its run/typ.raw, and the idle run printed no efficiency.
    * - R21
      - The noise gain with the T network is NG = 3 + 2c, 5 for the first cut, not 3.
      - low
-     - The model's noise estimate uses NG = 1 + RfbA/(Rk/2) + Rt/Rin with the resistors at the
-       corner. See R9 for its figure.
-     - noise stretch row (model bench).
+     - With the lower RfbA the noise gain is 1 + RfbA/(Rk/2) + Rt/Rin = 6.4 at c = 2.3, where equal
+       resistors would give 7.5. The model's .noise estimate decides.
+     - Model bench at each corner: 53.83, 51.07, 62.22 and 46.63 uV at tt, slow_cold, slow_hot and fast_cold (CI), of which
+       RfbB gives 33.3 uV at slow_cold; the noise stretch row stays printed unmet.
    * - R22
      - At NG = 7 the worst offset of 30 samples scales to about 15 mV.
      - medium
-     - Not built yet: it applies once the coupling is raised (W1). At the present NG = 5 the worst
-       sample is 10.85 mV.
-     - offset row.
+     - The lower RfbA keeps NG at 6.4. The integrator's offset sigma is 0.545 mV at slow_cold (30
+       samples, integrator_offset), within the 0.55 mV asked for at NG = 7, and 0.569 to 0.592 mV at
+       the other corners, within 0.60 mV, the same margin at NG = 6.4.
+     - offset row: at most 13.83 mV over the 30 samples (sample 1, CI), against 10.85 mV at NG = 5.
    * - R23
      - Per-finger diodes alone give about 4.65 V at fast_cold against 4.4 V.
      - high
-     - Not built yet: the Schottky clamps become part of the core (W2).
-     - device_voltage on the pending list.
+     - Three 10 x 10 Schottky arrays from each output to each rail, drawn with the core (77,637 um2
+       against 65,323), extracted as drawn but for the clamps, whose lines the Makefile puts back.
+     - signoff run signoff/core.toml: SIGNOFF PASS in the CI run of 2026-12-24 (DRC 0, LVS match, dead time 2.62 to
+       7.04 ns, both planted faults caught). vmax as in W2.
    * - R24
      - Halving Rk/2 leaves no margin with clamps, and scaling the feedback resistors needs Rk to
        scale too.
      - medium
-     - Not built yet: Rk is sized from a sweep with the clamps and the per-finger leg in place.
-     - mc phases.
+     - Rk was sized from a sweep on the worst sample with the clamps and the per-finger leg in
+       place (W1), and RfbA and RfbB moved apart at the same RfbA || RfbB, so tau stays, the
+       coupling ratio is 2.3 and Rin rises to 368 k for the gain of 2. C0 was centred again: units
+       of 64.5 um put tt's code 6 at 292.2 kHz, mid-way in its decision band.
+     - mc phases (W1); cal at every corner and crossing: tt code 6 at 292.23 kHz, slow_cold 3, slow_hot 0 and fast_cold 13
+       at 290.83 to 295.03 kHz (CI); the four crossings at 288.91 to 294.44 kHz (signoff sim
+       tests/crossings.toml cal, 2026-12-24).
    * - R25
      - Thirty minutes of CI needs about 240 CPU-minutes.
      - medium
-     - Not built yet (W3).
-     - run_budget on the pending list.
+     - The levers of W3, each measured. An mc sample at slow_cold still takes 7 to 8 CPU-minutes.
+     - The CI run of 2026-12-24 (commit 8a1614b) took 43.8 min of wall time and 299 CPU-minutes
+       on 8 cores (76.7 min and 545 CPU-minutes on 2026-12-23); an mc sample took 6 to 7 min with
+       eight runs side by side.

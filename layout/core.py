@@ -167,6 +167,17 @@ def via_stack(x, y, lower, upper):
         box("Metal%d" % level, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
 
 
+def via_field(name, left, right, low, high, pitch_y=1.0):
+    # cuts at 1 um across a strap, rows pitch_y apart
+    yv = low + 0.4
+    while yv + 0.4 <= high:
+        xv = left + 0.5
+        while xv + 0.5 <= right:
+            square(name, xv, yv, VIA)
+            xv += 1.0
+        yv += pitch_y
+
+
 def label(name, text, x, y):
     top.shapes(layer[name]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
 
@@ -499,13 +510,7 @@ for name in ("XMN", "XMP"):
         # supply straps under the left half, output under the right
         for low, high, pieces in ((y + 0.05, y + 4.8, supply), (y + 5.2, y + 9.95, output)):
             for left, right in pieces:
-                yv = low + 0.4
-                while yv + 0.4 <= high:
-                    xv = left + 0.5
-                    while xv + 0.5 <= right:
-                        square("Via2", xv, yv, VIA)
-                        xv += 1.0
-                    yv += 1.0
+                via_field("Via2", left, right, low, high)
         for left, right in supply:
             xv = left + 0.6
             while xv + 0.6 <= right:
@@ -611,14 +616,8 @@ for rail, (names, edge, direction) in stacks.items():
         for net, (low, high) in plates.items():
             box("Metal3", row_left, low, leg_right, high)
             for left, right in bus[output if net == "OUT" else net][0]:
-                left, right = max(left, row_left), min(right, leg_right)
-                yv = low + 0.4
-                while yv + 0.4 <= high:
-                    xv = left + 0.5
-                    while xv + 0.5 <= right:
-                        square("Via3", xv, yv, VIA)
-                        xv += 1.0
-                    yv += 1.0 if high - low < 3.0 else 2.0
+                via_field("Via3", max(left, row_left), min(right, leg_right), low, high,
+                          1.0 if high - low < 3.0 else 2.0)
         far = bottom if direction < 0 else ceiling
     for key in (rail, output):
         pieces, y0, y1 = bus[key]

@@ -5,10 +5,11 @@ Filterless bridge-tied class-D earpiece driver IP for a handset's audio codec, o
 polarity is an integrator, a comparator, a break-before-make gate driver, an sg13_hv output leg and
 one feedback pole, and a coupling resistor pulls the two polarities into frequency and phase, so the
 idle output is three-level. A 4-bit cap_cmim bank in each feedback pole is set at start-up by the
-IP's own SystemVerilog logic (rtl/cal_ctrl.sv), which counts 19.2 MHz clock cycles over four
+IP's own SystemVerilog logic (rtl/cal_ctrl.sv), which counts 19.2 MHz clock cycles over pairs of
 switching periods and searches the bank from its MSB while both polarities are held in phase and
 the inputs are muted. The core (comparator, gate driver and output leg of one polarity) is drawn
-(layout/core.py) and every whole-driver bench runs it extracted, in both polarities.
+(layout/core.py) with Schottky clamps from the output to each rail, and every whole-driver bench
+runs it extracted, in both polarities.
 
 ```
             P polarity (N is the same, fed from INP, driving OUTN)
@@ -28,147 +29,145 @@ The picture is made by layout/core_png.py from the GDS that layout/core.py draws
 
 ## Results
 
-Every figure below names its run. Runs were made on 2026-12-23 unless a date is given, on this landing's circuits, with
-the core extracted (C only, fingers merged) in both polarities, at one thread a run on 8 cores.
-"signoff run" is `signoff run signoff/backphasedriver.toml -j 8` followed by `signoff run
-signoff/core.toml` (05:07 to 06:04), which runs the same rows as CI; "signoff sim" runs name their
-bench and corners.
+Every figure below names its run. "CI" is the clean-clone `bash .ci/run` of commit 8a1614b
+(2026-12-24, empty HOME, 8 cores), which ran `signoff run` on both configurations; its figures are
+in doc/results/signoff_values.csv. Runs named "signoff sim" were made on 2026-12-24 on the same
+circuits at one thread a run. Whole-driver benches run the core extracted (C only, fingers merged,
+the leg one kit instance a finger, the clamps' lines put back) in both polarities.
 
-| Corner | code chosen | cal time, us | trimmed fsw, kHz | idle, mA | efficiency at M = 0.5, % | vmax cal / eff, V | dead time rise / fall, ns |
+| Corner | code chosen | cal time, us (release at 20 / 5 us) | trimmed fsw, kHz | idle, mA | efficiency at M = 0.5, % | vmax cal / eff, V | dead time rise / fall, ns |
 |---|---|---|---|---|---|---|---|
-| tt (3.3 V, 27 C) | 6 | 139.74 | 296.11 | 0.542 | 91.94 | 3.49 / 4.71 | 4.28 / 3.93 |
-| slow_cold (ss, 2.7 V, -20 C) | 3 | 139.06 | 294.95 | 0.515 | 91.08 | 2.89 / 4.06 | 5.44 / 4.93 |
-| slow_hot (ss, 2.7 V, 85 C) | 1 | 129.84 | 290.18 | 0.515 | 90.04 | 2.87 / 4.10 | 7.01 / 6.90 |
-| fast_cold (ff, 3.6 V, -20 C) | 13 | 126.61 | 295.48 | 0.561 | 92.82 | 3.80 / 4.95 | 3.17 / 2.59 |
-| limit | | <= 150 | 276 to 324 (284 to 314 aimed) | <= 1.0 (tt) | >= 80 | VDD + 0.8 | 2 to 8 |
+| tt (3.3 V, 27 C) | 6 | 99.42 / 115.10 | 292.23 | 0.626 | 91.65 | 3.48 / 3.92 | 4.28 / 3.95 |
+| slow_cold (ss, 2.7 V, -20 C) | 3 | 105.26 | 290.83 | 0.525 | 91.05 | 2.89 / 3.34 | 5.45 / 4.93 |
+| slow_hot (ss, 2.7 V, 85 C) | 0 | 116.14 / 131.14 | 295.03 | 0.607 | 89.72 | 2.83 / 3.30 | 7.04 / 6.92 |
+| fast_cold (ff, 3.6 V, -20 C) | 13 | 80.05 | 291.67 | 0.612 | 92.64 | 3.82 / 4.21 | 3.15 / 2.62 |
+| limit | | <= 150 (135 aimed at a 20 us release) | 276 to 324 (284 to 314 aimed) | <= 1.0 (tt) | >= 80 | VDD + 0.8 | 2 to 8 |
 
-The table and this paragraph come from the signoff run; the clean-clone CI runs of commits bfaae16 and 2e03444 (2026-12-23) gave the same figures to the last printed digit (doc/results/signoff_values.csv). All four cal runs end locked in phase (start_lock), with the idle window opening 50 us
-after DONE. cal_tone at tt chooses code 6, the idle run's code, in 138.33 us. The integrator's phase
-margin is 60.65 to 71.55 deg over the four corners. vmax in eff stays beyond VDD + 0.8 V at every
-corner (device_voltage on the pending list).
+All figures in the table come from CI except the release at 5 us at tt, which is `signoff sim
+signoff/backphasedriver.toml cal_early --corner tt`; CI runs cal_early at slow_hot, where DONE comes
+last. All four cal runs end locked in phase (start_lock), with the idle window opening 50 us after
+DONE. cal_tone at tt chooses code 6, the idle run's code, in 98.90 us. The integrator's phase
+margin is 59.60 to 70.56 deg over the four corners (GBW 36.6 to 54.3 MHz). The differential gain,
+from eff at tt, is 1.997: 1.647 V between OUTP and OUTN for 0.825 V in. The Schottky clamps hold
+the leg within one diode drop of the rails at every corner. They take 12,300 um2 of the core's
+77,637 um2, and the idle current at tt rose from 0.542 to 0.626 mA in this landing, about the
+0.08 mA the clamps cost on their first build.
 
-Mismatch at slow_cold, 30 fixed seeds at the typical code 6 (`signoff sim
-signoff/backphasedriver.toml mc --corner slow_cold --samples 30`, 5 ns step cap): all 30 samples
-lock, with a gap of at most 0.0063 %, a phase of at most 4.92 % (sample 25, against the 5 % of the
-lock test) and an offset of at most 10.85 mV (limits 0.5 % and 20 mV), at 271.27 to 282.15 kHz.
-In the signoff run, at the 10 ns cap it then had, sample 9 stopped with 'timestep too small' on
-node ibias at 118.5 us and the other 29 locked (design notes); CI runs mc at 5 ns.
-
-Each sample in the clean-clone CI run of 2026-12-23 (commit bfaae16), which gave the same figures:
+Mismatch at slow_cold, 30 fixed seeds at the typical code 6 (CI, mc ends at 140 us and judges the
+final ten periods after 95 us, 5 ns step cap): every sample locks, with a gap of at most 0.0076 %,
+a phase of at most 1.94 % (sample 25, against the 2.5 % of the project's mc_phase row and the 5 % of
+the lock test) and an offset of at most 13.83 mV (sample 1, limit 20 mV), at 266.64 to 273.12 kHz.
+Before this landing's coupling the same seeds gave up to 4.92 % and 10.85 mV (CI of 2026-12-23).
 
 | Sample | fsw, kHz | phase, % | offset, mV | Sample | fsw, kHz | phase, % | offset, mV | Sample | fsw, kHz | phase, % | offset, mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 276.32 | 0.77 | 10.85 | 11 | 276.09 | 1.20 | 6.22 | 21 | 273.20 | 0.16 | 6.55 |
-| 2 | 276.41 | 0.81 | 3.51 | 12 | 279.11 | 2.09 | 4.19 | 22 | 275.10 | 0.24 | 7.92 |
-| 3 | 271.27 | 0.11 | 4.57 | 13 | 274.83 | 0.62 | 9.41 | 23 | 273.12 | 0.33 | 0.68 |
-| 4 | 276.93 | 0.80 | 0.15 | 14 | 277.71 | 1.62 | 2.63 | 24 | 273.01 | 0.42 | 2.03 |
-| 5 | 275.25 | 0.20 | 7.29 | 15 | 275.84 | 0.69 | 2.23 | 25 | 282.15 | 4.92 | 7.77 |
-| 6 | 273.59 | 0.22 | 4.59 | 16 | 277.85 | 2.53 | 7.97 | 26 | 276.66 | 1.86 | 2.08 |
-| 7 | 275.06 | 0.74 | 3.90 | 17 | 276.10 | 0.45 | 1.76 | 27 | 278.27 | 3.25 | 5.89 |
-| 8 | 276.17 | 1.18 | 2.23 | 18 | 278.70 | 1.79 | 1.04 | 28 | 277.20 | 1.13 | 1.61 |
-| 9 | 279.06 | 3.89 | 5.75 | 19 | 276.54 | 1.57 | 3.00 | 29 | 277.90 | 0.38 | 0.38 |
-| 10 | 274.27 | 2.31 | 0.08 | 20 | 273.52 | 1.16 | 1.76 | 30 | 276.93 | 1.36 | 2.96 |
+| 1 | 270.88 | 0.03 | 13.83 | 11 | 270.59 | 0.52 | 7.90 | 21 | 268.49 | 0.10 | 8.38 |
+| 2 | 271.12 | 0.26 | 4.45 | 12 | 272.31 | 0.76 | 5.34 | 22 | 270.39 | 0.13 | 10.10 |
+| 3 | 266.64 | 0.07 | 5.86 | 13 | 269.97 | 0.40 | 12.02 | 23 | 268.54 | 0.21 | 0.87 |
+| 4 | 271.77 | 0.31 | 0.17 | 14 | 271.67 | 0.77 | 3.34 | 24 | 268.29 | 0.14 | 2.58 |
+| 5 | 270.48 | 0.15 | 9.28 | 15 | 270.63 | 0.21 | 2.84 | 25 | 271.63 | 1.94 | 9.91 |
+| 6 | 268.90 | 0.05 | 5.89 | 16 | 270.76 | 1.10 | 10.13 | 26 | 270.30 | 0.70 | 2.72 |
+| 7 | 269.98 | 0.29 | 4.96 | 17 | 271.17 | 0.16 | 2.24 | 27 | 270.27 | 1.37 | 7.47 |
+| 8 | 270.76 | 0.59 | 2.89 | 18 | 272.37 | 0.82 | 1.34 | 28 | 271.47 | 0.36 | 2.01 |
+| 9 | 270.09 | 1.52 | 7.29 | 19 | 270.44 | 0.53 | 3.80 | 29 | 273.12 | 0.19 | 0.43 |
+| 10 | 267.47 | 0.90 | 0.07 | 20 | 268.15 | 0.52 | 2.23 | 30 | 270.98 | 0.44 | 3.71 |
 
-cal over six mismatch samples at slow_cold (`signoff sim signoff/backphasedriver.toml cal --corner
-slow_cold --samples 6`): every sample chose code 3, as the nominal run did, in 138.23 to 139.79 us,
-with trimmed fsw 291.71 to 297.55 kHz, all locked; the differential DC under HOLD (hold_dc_mv) is
-0.82, 17.6, 23.1, 36.2, 53.9 and 22.8 mV for samples 4, 2, 3, 5, 1 and 6, from F_P - F_N of 0.05 to
-3.35 mV.
+The crossings (tests/crossings.toml, outside CI; `signoff sim tests/crossings.toml cal` at each):
+calibration holds the trimmed fsw inside the aimed 284 to 314 kHz at every one.
 
-The crossings (tests/crossings.toml, outside CI; `signoff sim tests/crossings.toml cal` and `mc` at
-each): calibration holds the trimmed fsw inside the aimed 284 to 314 kHz at every one.
-
-| Crossing | code chosen | cal time, us | trimmed fsw, kHz | idle, mA | vmax cal, V | untrimmed fsw at code 6, kHz |
-|---|---|---|---|---|---|---|
-| slow_cold_high (ss, 3.6 V, -20 C, wcs passives) | 2 | 126.61 | 296.20 | 0.548 | 3.80 | 267.97 |
-| fast_hot_low (ff, 2.7 V, 85 C, bcs passives) | 11 | 128.02 | 297.57 | 0.526 | 2.86 | 329.97 |
-| slow_hot_bcs (ss, 2.7 V, 85 C, bcs passives) | 11 | 129.27 | 292.39 | 0.518 | 2.87 | 324.24 |
-| fast_cold_wcs (ff, 3.6 V, -20 C, wcs passives) | 2 | 139.79 | 298.44 | 0.559 | 3.80 | 269.88 |
+| Crossing | code chosen | cal time, us | trimmed fsw, kHz | idle, mA | vmax cal, V |
+|---|---|---|---|---|---|
+| slow_cold_high (ss, 3.6 V, -20 C, wcs passives) | 2 | 119.74 | 292.21 | 0.599 | 3.80 |
+| fast_hot_low (ff, 2.7 V, 85 C, bcs passives) | 11 | 74.06 | 294.04 | 0.619 | 2.84 |
+| slow_hot_bcs (ss, 2.7 V, 85 C, bcs passives) | 11 | 102.55 | 288.91 | 0.610 | 2.83 |
+| fast_cold_wcs (ff, 3.6 V, -20 C, wcs passives) | 2 | 112.29 | 294.44 | 0.609 | 3.82 |
 
 The anti-phase start (antiphase: a 300 kHz drive in anti-phase from 12 to 45 us, then idle, judged
-on edges after 140 us of a 200 us run; `signoff sim ... antiphase` at each corner) locks at every
-corner: phase 0.036, 0.074, 0.213 and 0.025 % and gap 0.00004, 0.0002, 0.0033 and 0.00003 % at tt,
-slow_cold, slow_hot and fast_cold, at 296.37, 274.37, 256.19 and 340.14 kHz.
+on edges after 140 us of a 200 us run; `signoff sim ... antiphase` at each corner, 2026-12-24)
+locks at every corner: phase 0.0009, 0.019, 0.023 and 0.0011 % and gap at most 0.00005 % at tt,
+slow_cold, slow_hot and fast_cold, at 292.54, 270.52, 252.88 and 335.87 kHz.
 
-The loop delay td and its parts, in ns (block benches on the schematic: `signoff sim ...
-comparator_delay core_delay integrator_ac --schematic` at each corner and crossing; the comparator
-at the idle ramp of 0.2 V/us, the driver and leg hard-switched, the integrator's excess phase at
-300 kHz as time), and the untrimmed fsw at the typical code 6 (mc with no mismatch, 170 us at a
-10 ns step cap, edges after 120 us, extracted core; `signoff sim ... mc --samples 0` at each).
+Calibration against the bias current (`signoff sim signoff/backphasedriver.toml cal_ibias --corner
+slow_hot,fast_cold --at ibias_scale=0.8,0.9,1.2`, outside CI): at slow_hot 8, 9 and 12 uA end at
+codes 0, 0 and 2 and 278.85, 287.43 and 291.10 kHz, at fast_cold at codes 9, 11 and 15 and 292.61,
+292.50 and 298.14 kHz. The aimed 284 to 314 kHz holds from 9 to 12 uA.
+
+The loop delay td and its parts, in ns, from the block benches on the schematic (`signoff sim ...
+comparator_delay core_delay integrator_ac --schematic` at each corner and crossing, 2026-12-23; the
+comparator at the idle ramp of 0.2 V/us, the driver and leg hard-switched, the integrator's excess
+phase at 300 kHz as time, with RfbB at the 100 k it then had). The comparator, gate driver and leg
+have not changed since. The untrimmed fsw at the typical code 6 is the model bench's settled idle
+transistor run (CI, 140 us at a 20 ns step cap, edges after 95 us).
 
 | Corner | comparator | driver and leg | integrator | td | untrimmed fsw at code 6, kHz |
 |---|---|---|---|---|---|
-| tt | 25.58 | 3.48 | 2.67 | 31.72 | 296.42 |
-| slow_cold | 21.57 | 4.30 | 2.66 | 28.53 | 274.40 |
-| slow_hot | 22.90 | 5.64 | 3.43 | 31.97 | 256.12 |
-| fast_cold | 27.04 | 2.52 | 2.11 | 31.67 | 340.21 |
-| slow_cold_high | 26.06 | 3.24 | 2.62 | 31.91 | 267.97 |
-| fast_hot_low | 23.64 | 4.44 | 2.77 | 30.85 | 329.97 |
-| slow_hot_bcs | 22.90 | 5.31 | 2.88 | 31.09 | 324.24 |
-| fast_cold_wcs | 27.04 | 2.65 | 2.52 | 32.21 | 269.88 |
+| tt | 25.58 | 3.48 | 2.67 | 31.72 | 292.40 |
+| slow_cold | 21.57 | 4.30 | 2.66 | 28.53 | 269.69 |
+| slow_hot | 22.90 | 5.64 | 3.43 | 31.97 | 252.03 |
+| fast_cold | 27.04 | 2.52 | 2.11 | 31.67 | 335.78 |
+| slow_cold_high | 26.06 | 3.24 | 2.62 | 31.91 | |
+| fast_hot_low | 23.64 | 4.44 | 2.77 | 30.85 | |
+| slow_hot_bcs | 22.90 | 5.31 | 2.88 | 31.09 | |
+| fast_cold_wcs | 27.04 | 2.65 | 2.52 | 32.21 | |
 
 slow_hot td / fast_cold td is 1.01. The drawn comparator is slower than its schematic: 26.6 / 25.6
 ns at tt, 24.9 / 23.3 at slow_hot, 27.5 / 26.7 at fast_cold (rise / fall, extracted core, a scratch
 bench of VINT to CMP and OUT run on 2026-12-22 and not kept), against 23.7 / 23.3 ns on the
-schematic at tt. At the crossings the extracted core's dead time is 2.77 to 6.86 ns (`signoff sim
-tests/crossings.toml core_deadtime`) and the integrator's phase margin 57.11 to 72.23 deg
-(integrator_ac there).
+schematic at tt.
 
-The model of errors and noise (model bench, `signoff sim signoff/backphasedriver.toml model` at
-each corner, 2026-12-23): the block benches at the corner (schematic integrator and passives,
-extracted core, schematic leg), the model at the typical code 6, and one settled idle transistor
-run of the whole driver at the same code (140 us at a 20 ns step cap, edges after 95 us). Noise is
-a .noise estimate.
+The model of errors and noise (model bench in CI at each corner): the block benches at the corner
+(schematic integrator and passives, extracted core, schematic leg), the model at the typical code 6,
+and one settled idle transistor run of the whole driver at the same code. Noise is a .noise
+estimate.
 
 | Corner | THD at 1 kHz, -6 dBFS, % | A-weighted noise, uV | fsw model / transistors, kHz | model error, % | lock range, % of fsw |
 |---|---|---|---|---|---|
-| tt | 0.00382 | 37.60 | 293.79 / 296.27 | 0.84 | 1.45 |
-| slow_cold | 0.00525 | 35.57 | 272.21 / 273.54 | 0.49 | 2.47 |
-| slow_hot | 0.00726 | 43.49 | 253.44 / 255.36 | 0.75 | 3.66 |
-| fast_cold | 0.00240 | 32.57 | 336.54 / 340.10 | 1.05 | 1.46 |
+| tt | 0.00774 | 53.83 | 289.88 / 292.40 | 0.86 | 2.90 |
+| slow_cold | 0.01062 | 51.07 | 268.46 / 269.69 | 0.45 | 3.01 |
+| slow_hot | 0.01388 | 62.22 | 250.11 / 252.03 | 0.76 | 4.18 |
+| fast_cold | 0.00531 | 46.63 | 332.63 / 335.78 | 0.94 | 3.04 |
 | limit | <= 0.05 (0.01 stretch) | <= 30 (stretch) | | <= 5 | |
 
-THD meets the 0.01 % stretch at every corner. The noise stretch row is missed at every corner
-(pending list): at tt the integrator gives 24.2 uV, Rin 18.2, RfbB 19.3, Rk/2 9.1 and RfbA 6.4 uV.
-The lock range is the largest free-running fsw difference between the polarities that the
-coupling holds within the 5 % phase test (one polarity's Cfb detuned in the model). `make
-model-sweep` gives the model's fsw against code and THD against level at every corner
+The stronger coupling raised the noise gain from 5 to 6.4 and lowered the loop gain for the
+differential signal, so THD misses the 0.01 % stretch at slow_cold and slow_hot (it met it at every
+corner before) and the noise stretch is missed at every corner (both on the pending list). At
+slow_cold RfbB gives 33.3 uV, the integrator 28.6, Rin 23.6, Rk/2 9.9 and RfbA 5.3 uV. The lock
+range is the largest free-running fsw difference between the polarities that the coupling holds
+within the 5 % phase test (one polarity's Cfb detuned in the model, from an anti-phase start).
+`make model-sweep` gives the model's fsw against code and THD against level at every corner
 (doc/results/model_sweep.csv).
 
-The calibration logic (logic bench): the testbench passes 709 checks and the reset test 6, with no
-unknown output. With no switching the watchdog ends the search 53.4 us after reset release at
-code 15 with DONE and FAULT. Its stock OpenROAD flow on sg13g2_stdcell (flow bench, 2.5 min):
-720 cells, 0 violations, worst setup slack 40.95 ns and worst hold slack 0.197 ns over the slow and
-fast Liberty corners with a 5 % derate. At tt the whole driver with the new logic calibrates as
-before (`signoff sim ... cal --corner tt`, 2026-12-23: code 6, 139.74 us, 296.11 kHz, 0.542 mA).
+The calibration logic (logic bench in CI): the testbench passes 943 checks and the reset test 6,
+with no unknown output. With no switching the watchdog ends the search 53.4 us after reset release
+at code 15 with DONE and FAULT. Its stock OpenROAD flow on sg13g2_stdcell (flow bench in CI): 55
+flip-flops in 9,878 um2 at 37 % utilisation, 0 violations, worst setup slack 40.96 ns and worst hold
+slack 0.196 ns over the slow and fast Liberty corners with a 5 % derate.
 
-Efficiency against static modulation index (`make eff-sweep`, 2026-12-23; doc/results/eff_sweep.log):
-62.4, 86.7, 90.5 and 91.9 % at tt for 0.1, 0.25, 0.375 and 0.5, and 58.6, 84.2, 88.4, 90.0 and
-90.8 % at slow_hot for 0.1 to 0.625. The runs at tt for 0.625 and 0.75 stopped with 'timestep too
-small' on outp, and at 0.75 and 0.9 on slow_hot and 0.9 at tt the loop stops switching: these put
-two to three times full scale across the bridge as DC (design notes).
+Efficiency against static modulation index (`make eff-sweep`, 2026-12-24, on these circuits;
+doc/results/eff_sweep.log): 59.1, 85.7, 91.7 and 92.9 % at tt for 0.1, 0.25, 0.5 and 0.75, and
+55.0, 83.0 and 89.7 % at slow_hot for 0.1 to 0.5, with vmax at most 3.99 and 3.36 V. At 0.9 at tt
+and at 0.75 and 0.9 at slow_hot the loop stops switching: these put two to three times full scale
+across the bridge as DC (design notes).
 
-Planted faults (each a patch under tests/faults that signoff applies to a copy): the integrator's
-Miller capacitor at a quarter of its area (integrator_pm: 22.4 deg at tt, 17.2 deg at fast_cold; the
-model's GBW input reads 92 MHz against 54.5), the dead-time capacitor dropped from the gate driver
-and the layout (dead_time: 1.57 ns at fast_cold), via cuts of 0.16 um in the core's layout (DRC),
-and a watchdog that never fires (logic_bench: 27 failures).
+Planted faults (each a patch under tests/faults that signoff applies to a copy, CI): the
+integrator's Miller capacitor at a quarter of its area (integrator_pm: 15.26 to 24.58 deg), the
+dead-time capacitor dropped from the gate driver and the layout (dead_time: 1.59 ns at fast_cold),
+via cuts of 0.16 um in the core's layout (DRC), and a watchdog that never fires (logic_bench: 27
+failures).
 
-Run time: the clean-clone `bash .ci/run` of commit bfaae16 (2026-12-23, empty HOME) passed in
-76.7 min of wall time and 545 CPU-minutes on 8 cores, against the 30 min aimed at (run_budget on the
-pending list). Both configurations signed off: SIGNOFF PASS for backphasedriver (15 of 15 spec
-items, both faults caught) and for core (DRC, LVS, extraction, dead time, both faults caught). It
-reproduced every cal, mc, eff and model figure above. The spec check took 4493 s, of which mc's
-30 samples take most, in four waves of eight; the cal_tone run came last and ran alone for about
-15 min. The landing before took 48.9 min and 359 CPU-minutes without the model, logic and flow
-benches.
+Run time: CI passed in 43.8 min of wall time and 299 CPU-minutes on 8 cores (GNU time), against the
+30 min and about 240 CPU-minutes aimed at (run_budget on the pending list). Both configurations
+signed off: SIGNOFF PASS for backphasedriver (18 of 18 spec items, both faults caught) and for core
+(DRC, LVS, extraction, dead time, both faults caught). The spec check took 2536 s, against 4493 s
+in the CI of 2026-12-23 (76.7 min, 545 CPU-minutes): an mc sample took about 6 to 7 min with eight
+runs side by side, against 12 to 14 min. `make typ` took 639 s of wall time in this checkout with seven other runs on the machine.
 
 ## Commands
 
 | Command | What it runs |
 |---|---|
 | `make` | the Python venv (requirements.txt), the d_cosim build of cal_ctrl, the core's GDS, its extraction and the merged extracted netlist |
-| `make typ` | the cal bench at typical: the whole driver with its logic; leaves run/typ.raw |
+| `make typ` | the cal bench at typical: the whole driver with its logic, about 11 min; leaves run/typ.raw |
 | `make corners` | cal and eff at every corner |
 | `make mc VDD=2.7` | the 30 fixed-seed mismatch samples at the corner of that supply (2.7 V: slow_cold) |
 | `make blocks` | the block benches at every corner, on the schematics |
@@ -181,6 +180,7 @@ benches.
 | `.venv/bin/python -m backphasedriver.model --index 0.5 --tone 1000` | THD of a 1 kHz tone at -6 dBFS and the A-weighted output noise (a .noise estimate), from the model at tt (`--params` names another corner's file, `--fsw` and `--lock` give idle fsw and the lock range) |
 | `.venv/bin/python -m backphasedriver.fsw run/typ.raw --settle-us 50` | switching frequency, duty cycle, gap and phase, offset, supply current and the leg's peak voltage, from edge times after DONE plus 50 us (efficiency only where the load carries a signal) |
 | `signoff sim signoff/backphasedriver.toml BENCH --corner C` | one bench at one corner |
+| `signoff sim signoff/backphasedriver.toml cal_ibias --corner slow_hot --at ibias_scale=0.8,1.2` | calibration with IBIAS scaled from the bench's 10 uA (outside CI) |
 | `signoff sim tests/crossings.toml BENCH --corner C` | one bench at a one-change corner or a crossing (outside CI) |
 
 ## Tools it needs

@@ -6,7 +6,7 @@ is a self-oscillating loop of a Miller integrator, a continuous-time comparator,
 gate driver, an sg13_hv output leg and one feedback pole, with no carrier. A coupling resistor
 between the two feedback poles pulls the polarities into frequency and phase, so the idle output is
 three-level and the idle current stays low. The loop's own switching frequency, near 300 kHz,
-moves with process, so at start-up the on-chip logic counts 19.2 MHz clock cycles over four
+moves with process, so at start-up the on-chip logic counts 19.2 MHz clock cycles over pairs of
 switching periods and searches the 4-bit capacitor bank of both feedback poles from its MSB, while
 the inputs are muted and the polarities are held in phase. The closed-loop gain is 2, and full
 scale is 1.0 V peak across the load.
@@ -21,7 +21,7 @@ scale is 1.0 V peak across the load.
 | INP, INN | analog | in | | VCM | | differential input, 0.5 V peak at full scale |
 | OUTP, OUTN | analog | out | | | | bridge output to the load |
 | VCM | analog | in | | VDD/2 | | input common mode |
-| IBIAS | current | in | | 10 uA | | bias reference, drawn from VDD into the pin |
+| IBIAS | current | in | 9 uA | 10 uA | 12 uA | bias reference, drawn from VDD into the pin |
 | CLK | digital, VDDD | in | | 19.2 MHz | | calibration clock |
 | RST_N | digital, VDDD | in | | | | reset, low active; calibration starts at its release |
 | DONE | digital, VDDD | out | | | | high once calibration has ended |
@@ -40,13 +40,26 @@ at each output, supplies ramped from zero in 10 us and RST_N released at 20 us. 
 | slow_hot | ss | 2.7 V | 85 C | worst-case speed |
 | fast_cold | ff | 3.6 V | -20 C | best-case speed |
 
-Calibration is characterised for IBIAS = 10 uA only. The comparator's delay follows its bias
-current, so a bias far from 10 uA moves the untrimmed frequency and uses up the bank sooner.
-RST_N is characterised for a release after the supplies have settled.
+The comparator's delay follows its bias current, so IBIAS moves the untrimmed frequency. Calibration
+holds the trimmed frequency within 284 to 314 kHz for IBIAS from 9 to 12 uA. At 8 uA the slow_hot
+corner ends at code 0, the bank's end, at 278.85 kHz, inside the 276 kHz limit.
+
+| IBIAS | slow_hot: code, fsw | fast_cold: code, fsw |
+|---|---|---|
+| 8 uA | 0, 278.85 kHz | 9, 292.61 kHz |
+| 9 uA | 0, 287.43 kHz | 11, 292.50 kHz |
+| 10 uA | 0, 295.03 kHz | 13, 291.67 kHz |
+| 12 uA | 2, 291.10 kHz | 15, 298.14 kHz |
+
+The 10 uA row is from the CI run, the others from cal runs with a second current source beside
+the bench's (signoff sim, 2026-12-24). RST_N may
+be released as early as halfway up the supply ramp, since the search waits for the loop's first
+edges: with RST_N released at 5 us, calibration ends 131.14 us after the release at slow_hot, the
+corner where it ends last (cal_early).
 
 ## Results
 
-Every figure comes from the clean-clone CI run of 2026-12-23 (commit bfaae16, `signoff run` on
+Every figure comes from the clean-clone CI run of 2026-12-24 (commit 8a1614b, `signoff run` on
 both configurations) unless it names another run. Views: X is a transistor run with the core
 extracted (C only, both polarities) and the other analog blocks as schematics, S is a schematic
 run, M is the model with its parameters from block benches at the same corner, L is the logic in
@@ -54,31 +67,32 @@ Icarus or its routed netlist.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | View |
 |---|---|---|---|---|---|---|
-| Idle fsw after calibration, kHz | 276 to 324 | 296.11 | 294.95 | 290.18 | 295.48 | X |
-| Code chosen | | 6 | 3 | 1 | 13 | X |
-| Calibration time after reset release, us | <= 150 | 139.74 | 139.06 | 129.84 | 126.61 | X |
-| Idle supply current, logic excluded, mA | <= 1.0 at tt | 0.542 | 0.515 | 0.515 | 0.561 | X |
+| Idle fsw after calibration, kHz | 276 to 324 | 292.23 | 290.83 | 295.03 | 291.67 | X |
+| Code chosen | | 6 | 3 | 0 | 13 | X |
+| Calibration time after reset release at 20 us, us | <= 150 | 99.42 | 105.26 | 116.14 | 80.05 | X |
+| Calibration time after reset release at 5 us, us | <= 150 | 115.10 (signoff sim) | | 131.14 | | X |
+| Idle supply current, logic excluded, mA | <= 1.0 at tt | 0.626 | 0.525 | 0.607 | 0.612 | X |
 | Starts, calibrates and locks in phase | 1 | 1 | 1 | 1 | 1 | X |
-| Efficiency at a static index of 0.5, % | >= 80 | 91.94 | 91.08 | 90.04 | 92.82 | X |
-| Largest leg voltage in eff, V | VDD + 0.8 (aimed) | 4.71 | 4.06 | 4.10 | 4.95 | X |
-| Largest leg voltage in cal, V | VDD + 0.8 (aimed) | 3.49 | 2.89 | 2.87 | 3.80 | X |
-| Integrator phase margin, deg | >= 45 | 64.72 | 71.55 | 67.14 | 60.65 | S |
-| Dead time, shorter edge, ns | 2 to 8 | 3.93 | 4.93 | 6.90 | 2.59 | X |
-| THD, 1 kHz at -6 dBFS, % | <= 0.05 (0.01 stretch) | 0.00382 | 0.00525 | 0.00726 | 0.00240 | M |
-| A-weighted output noise, uV | <= 30 (stretch) | 37.60 | 35.57 | 43.49 | 32.57 | M (.noise estimate) |
-| Model against transistors, idle fsw, % | <= 5 | 0.84 | 0.49 | 0.75 | 1.05 | M, X |
-| Lock range, % of fsw | | 1.45 | 2.47 | 3.66 | 1.46 | M |
+| Efficiency at a static index of 0.5, % | >= 80 | 91.65 | 91.05 | 89.72 | 92.64 | X |
+| Largest leg voltage in eff, V | VDD + 0.8 | 3.92 | 3.34 | 3.30 | 4.21 | X |
+| Largest leg voltage in cal, V | VDD + 0.8 | 3.48 | 2.89 | 2.83 | 3.82 | X |
+| Integrator phase margin, deg | >= 45 | 63.72 | 70.56 | 66.18 | 59.60 | S |
+| Dead time, shorter edge, ns | 2 to 8 | 3.95 | 4.93 | 6.92 | 2.62 | X |
+| THD, 1 kHz at -6 dBFS, % | <= 0.05 (0.01 stretch) | 0.00774 | 0.01062 | 0.01388 | 0.00531 | M |
+| A-weighted output noise, uV | <= 30 (stretch) | 53.83 | 51.07 | 62.22 | 46.63 | M (.noise estimate) |
+| Model against transistors, idle fsw, % | <= 5 | 0.86 | 0.45 | 0.76 | 0.94 | M, X |
+| Lock range, % of fsw | | 2.90 | 3.01 | 4.18 | 3.04 | M |
 | Code with a -6 dBFS tone at reset release | 6 at tt | 6 | | | | X |
 | Logic testbench and reset test, failures | 0 | 0 | | | | L |
-| Flow violations / worst slack, ns | 0 / >= 0 | 0 / 0.197 | | | | L |
+| Flow violations / worst slack, ns | 0 / >= 0 | 0 / 0.196 | | | | L |
 
 Mismatch at slow_cold, 2.7 V, 30 fixed seeds, bank at code 6 (X): every sample starts and locks,
-with a gap of at most 0.0063 % (limit 0.5 %), an output offset of at most 10.85 mV (limit 20 mV)
-and a phase between the polarities of 0.11 to 4.92 % against the 5 % of the lock test.
+with a gap of at most 0.0076 % (limit 0.5 %), an output offset of at most 13.83 mV (limit 20 mV)
+and a phase between the polarities of 0.03 to 1.94 %, within half the 5 % of the lock test.
 
-The noise row is a stretch row and is missed at every corner. The device voltage in eff exceeds
-one diode drop beyond VDD at every corner, an artefact of the leg's netlist written as one
-instance per device, whose body diode is far weaker than its drawn fingers.
+The THD stretch is missed at slow_cold and slow_hot and the noise stretch at every corner. The
+coupling that holds the mismatch phase within 2.5 % raises the noise gain to 6.4 and lowers the
+loop gain for the differential signal.
 
 ## Curves
 
@@ -91,20 +105,19 @@ band is the 276 to 324 kHz limit. From `make model-sweep` and doc/results/fsw_po
 ![efficiency against index](efficiency.png)
 
 Efficiency against static modulation index on the extracted core at tt and slow_hot (`make
-eff-sweep`, 2026-12-23, and the 0.5 points of the CI run). Above an index of 0.5 at tt and 0.625
-at slow_hot the runs did not complete or the loop stopped switching. Those inputs put two to three
-times full scale across the bridge as DC.
+eff-sweep`, 2026-12-24). At 0.9 at tt and at 0.75 and 0.9 at slow_hot the loop stops switching.
+Those inputs put two to three times full scale across the bridge as DC.
 
 ![THD against level](thd_level.png)
 
-THD of a 1 kHz tone against level from the model at each corner (`make model-sweep`). At
--6 dBFS most of the model's THD comes from the dead time (at tt 0.00113 % with the dead time
-removed from the model, against 0.0038 %). THD falls by two decades between -20 and -30 dBFS
+THD of a 1 kHz tone against level from the model at each corner (`make model-sweep`). With the
+first coupling, most of the model's THD at -6 dBFS came from the dead time (at tt 0.00113 % with
+the dead time removed from the model, against 0.0038 %). THD falls by two decades between -20 and -30 dBFS
 except at fast_cold, whose dead time is shortest; that step was not traced further.
 
 ![offset over mismatch](offset.png)
 
-Output offset over the 30 mismatch samples at slow_cold (CI run).
+Output offset over the 30 mismatch samples at slow_cold (CI run of 2026-12-24).
 
 ![dead time](dead_time.png)
 
@@ -116,28 +129,36 @@ the sense chains count on about 30 fF of drawn wiring, so only the extracted cor
 
 ![core layout](core_layout.png)
 
-The core (comparator, gate driver and output leg of one polarity) is drawn by layout/core.py in
-65,323 um2, with zero DRC errors and an LVS match (signoff/core.toml in the CI run).
+The core (comparator, gate driver, output leg and the leg's Schottky clamps to both rails, of one
+polarity) is drawn by layout/core.py in 77,637 um2, with zero DRC errors and an LVS match
+(signoff/core.toml in the CI run). The clamps are three 10 x 10 arrays of the kit's Schottky diode
+from the output to each rail, beside the leg's nmos and pmos units. They hold the output within
+one diode drop of the rails while the load current commutates in dead time.
 
 ## Calibration
 
 After RST_N rises the logic holds CODE at 15, sets HOLD (the polarities coupled through Rh and
 both inputs switched to VCM) and waits for two rising edges of the P polarity's comparator. It
-then tries each bank bit from the MSB, counting 19.2 MHz cycles over four switching periods, and
-keeps a bit while the count is at most 266 (four periods at 288.7 kHz, the middle of a code step).
-A trial ends once its count is conclusive. Afterwards HOLD falls and DONE rises. Where no rising
+then tries each bank bit from the MSB. A trial code goes out a quarter period after a rising edge,
+where the feedback node crosses its mean, so a bank unit switched on steps it by little. The logic
+counts 19.2 MHz cycles over two switching periods at a time, back to back. A count of at most 132
+keeps the bit at once, since counts fall towards their settled value after a change. A count that
+stays above the threshold by more than 1.25 times its last fall drops the bit. Otherwise the last
+two counts of the trial (six for the first trial, which also waits out the start-up, four for the
+others) decide together against 266, four periods at 288.7 kHz, the middle of a code step.
+Afterwards HOLD falls and DONE rises. Where no rising
 edge arrives for 1024 clock cycles (53.3 us), after reset release or during the search, the logic
 ends the search at code 15 with DONE and FAULT high, so calibration never hangs. With no
 switching at all, DONE rises 53.4 us after reset release (the logic's testbench).
 
 | Logic figure | Value | Run |
 |---|---|---|
-| testbench checks | 709 passed, 0 failed | logic bench (tb/cal_ctrl_tb.sv, Icarus) |
+| testbench checks | 943 passed, 0 failed | logic bench (tb/cal_ctrl_tb.sv, Icarus) |
 | reset test, unknown outputs | 6 passed, 0 failed | logic bench (tb/cal_ctrl_reset_tb.sv, Icarus) |
-| cells after the stock OpenROAD flow | 720 on sg13g2_stdcell, 9,360 um2 at 37 % utilisation | flow bench |
+| design after the stock OpenROAD flow | 55 flip-flops on sg13g2_stdcell, 9,878 um2 at 37 % utilisation | flow bench |
 | routing and DRC violations | 0 | flow bench |
-| worst setup slack, slow / fast Liberty, 5 % derate | 40.95 / 41.61 ns | flow bench |
-| worst hold slack, slow / fast Liberty, 5 % derate | 0.473 / 0.197 ns | flow bench |
+| worst setup slack, slow / fast Liberty, 5 % derate | 40.96 / 41.61 ns | flow bench |
+| worst hold slack, slow / fast Liberty, 5 % derate | 0.469 / 0.196 ns | flow bench |
 
 ## Model of errors and noise
 

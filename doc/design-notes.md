@@ -348,6 +348,15 @@ its edge times back.
   0.15 % after 150 us, but mc has no row on it.
 - mc at tt, code 6, no mismatch, with these resistors and the clamps: 294.88 kHz against 296.4 kHz
   before, idle 0.626 mA.
+- That left tt's code 6 at 294.58 kHz (cal at tt, signoff sim on a scratch configuration,
+  2026-12-24), within 0.3 % of the 295.5 kHz where code 7 would pass the 288.7 kHz threshold, so
+  a tone or a numerical change at reset release could move the committed typical code. Fix: units
+  of 64.5 um (C0 1.6 % larger) put tt at 292.23 kHz, mid-way in code 6's band (cal in the CI of
+  2026-12-24). slow_hot then calibrates at code 0, the bank's end, at 295.03 kHz.
+- IBIAS against the trim (cal with a second current source beside the bench's, signoff sim,
+  2026-12-24): at slow_hot 8, 9 and 12 uA end at codes 0, 0 and 2 and 278.85, 287.43 and
+  291.10 kHz, at fast_cold at codes 9, 11 and 15 and 292.61, 292.50 and 298.14 kHz. The bank runs
+  out at the slow end first, so the datasheet gives 9 to 12 uA.
 
 ## Run time, second round (mc at tt and slow_cold on a frozen copy of the cells; signoff sim, 2026-12-24)
 - The dummy level shifter on CMPN was a whole level_shift of about 50 devices, where only the SENSE
@@ -444,3 +453,8 @@ its edge times back.
   at VCM by an ideal switch until 10 us, the end of the ramp) the first count closed at 30.2 us
   against 53.1 us, and DONE came 89.4 us after release against 129.3 us. Not built: the switch
   needs a reset on the VDD side, which the level shifter does not carry today.
+
+## Efficiency against modulation index, second run (make eff-sweep, 2026-12-24, extracted core)
+- With the clamps and the per-finger leg the runs at tt for 0.75 complete (92.9 %), where the first
+  run stopped with 'timestep too small' on outp. At 0.9 at tt and at 0.75 and 0.9 at slow_hot the
+  loop still stops switching, as before.
