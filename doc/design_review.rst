@@ -307,7 +307,8 @@ clean-clone run of commit 8a1614b.
        The free-running spread with Rk open was read on samples 25, 9 and 27 only (0.73, 0.30 and
        0.24 %), since the bridge load still couples the polarities there and each run took about
        22 min; the 30 seeds were not run that way.
-     - mc_phase, the project's own row (at most 2.5 % over the 30 samples at slow_cold): worst 1.94 % (sample 25), then 1.52, 1.37 and 1.10 % (samples 9, 27, 16), in the CI run of
+     - mc_phase, the project's own row (at most 2.5 % over the 30 samples at slow_cold): worst
+       1.94 % (sample 25), then 1.52, 1.37 and 1.10 % (samples 9, 27, 16), in the CI run of
        2026-12-24 (commit 8a1614b).
        Sample 25 on signoff's deck with the clamps and the per-finger leg (ngspice, 2026-12-24):
        2.26 % at Rk/2 = 25 k, 1.97 % at 22 k, 1.77 % at 20 k, 1.96 % with the lower RfbA.
@@ -319,9 +320,9 @@ clean-clone run of commit 8a1614b.
        junction areas, in cells/output_leg.spice and in the merged extraction
        (backphasedriver.fingers). Then the clamps (R23).
      - eff at tt with the per-finger leg and no clamps (signoff sim, 2026-12-24): vmax 4.21 V,
-       91.95 %. With the clamps: vmax_v in cal and eff at every corner, in the CI run of 2026-12-24 eff reads 3.92, 3.34, 3.30 and 4.21 V and cal 3.48, 2.89,
-       2.83 and 3.82 V at tt, slow_cold, slow_hot and fast_cold, within VDD + 0.8 V at each. device_voltage is
-       off the pending list.
+       91.95 %. With the clamps, in the CI run of 2026-12-24, eff reads 3.92, 3.34, 3.30 and
+       4.21 V and cal 3.48, 2.89, 2.83 and 3.82 V at tt, slow_cold, slow_hot and fast_cold, within
+       VDD + 0.8 V at each. device_voltage is off the pending list.
    * - W3
      - mc's 30 samples take about 300 of CI's 437 CPU-minutes.
      - medium
@@ -333,7 +334,8 @@ clean-clone run of commit 8a1614b.
        filter were measured and not taken (design notes).
      - The CI run of 2026-12-24 (commit 8a1614b) took 43.8 min of wall time and 299 CPU-minutes
        on 8 cores (76.7 min and 545 CPU-minutes on 2026-12-23); an mc sample took 6 to 7 min with
-       eight runs side by side. run_budget stays on the pending list.
+       eight runs side by side. The run of commit 85287ac took 56.7 min and 389 CPU-minutes for
+       the same simulations. run_budget stays on the pending list.
    * - W4
      - RST_N released at 5 us, during the supply ramp: DONE 154.7 us after release (limit 150 us).
      - high
@@ -341,18 +343,18 @@ clean-clone run of commit 8a1614b.
        the threshold, and puts each trial code out a quarter period after the edge, where a unit
        switched on steps F by little. The benches release RST_N at t_release; cal_early releases
        it at 5 us.
-     - cal_time_early, the project's own row at slow_hot, where DONE comes last: 131.14 us in the CI run of 2026-12-24, and 115.10 us at tt (signoff sim).
-       cal_time_margin, the project's own row of 135 us at every corner: 99.42, 105.26, 116.14 and 80.05 us at tt, slow_cold, slow_hot and
-       fast_cold (CI). The logic
-       testbench passes 943 checks, with start-up cases whose loop starts 15 and 30 us after
-       release.
+     - cal_time_early, the project's own row at slow_hot, where DONE comes last: 131.14 us in the
+       CI run of 2026-12-24, and 115.10 us at tt (signoff sim). cal_time_margin, the project's own
+       row of 135 us at every corner: 99.42, 105.26, 116.14 and 80.05 us at tt, slow_cold,
+       slow_hot and fast_cold (CI). The logic testbench passes 943 checks, with start-up cases
+       whose loop starts 15 and 30 us after release.
    * - W5
      - IBIAS -20 % at slow_hot ends at code 0 and +20 % at fast_cold at code 15: the bank is used up.
      - medium
      - The datasheet's operating conditions give the IBIAS range over which calibration holds the
        aimed 284 to 314 kHz.
-     - cal with IBIAS scaled by a second source in the bench (signoff sim on a scratch copy of the
-       cal deck, 2026-12-24): at slow_hot 8, 9 and 12 uA end at codes 0, 0 and 2 and 278.85, 287.43
+     - cal_ibias, the cal deck with a second current source beside the bench's (signoff sim,
+       2026-12-24): at slow_hot 8, 9 and 12 uA end at codes 0, 0 and 2 and 278.85, 287.43
        and 291.10 kHz; at fast_cold at codes 9, 11 and 15 and 292.61, 292.50 and 298.14 kHz. The
        aimed 284 to 314 kHz holds from 9 to 12 uA, and 8 uA at slow_hot stays inside the 276 kHz
        limit at the bank's end.
@@ -363,7 +365,8 @@ clean-clone run of commit 8a1614b.
        the AC bench breaks the loop between them with its own source.
      - integrator_ac on the schematic before and after the move, with the first coupling
        (signoff sim, 2026-12-24): 64.72, 71.547, 67.139 and 60.652 deg at tt, slow_cold, slow_hot
-       and fast_cold, both times. With RfbB now 150 k in the bench: 63.72, 70.56, 66.18 and 59.60 deg (CI).
+       and fast_cold, both times. With RfbB now 150 k in the bench: 63.72, 70.56, 66.18 and
+       59.60 deg (CI).
    * - W7
      - backphasedriver/fsw.py opens with a usage summary and points at plan findings; the plan's
        run budgets were never near the measured run times.
@@ -384,8 +387,9 @@ clean-clone run of commit 8a1614b.
      - low
      - With the lower RfbA the noise gain is 1 + RfbA/(Rk/2) + Rt/Rin = 6.4 at c = 2.3, where equal
        resistors would give 7.5. The model's .noise estimate decides.
-     - Model bench at each corner: 53.83, 51.07, 62.22 and 46.63 uV at tt, slow_cold, slow_hot and fast_cold (CI), of which
-       RfbB gives 33.3 uV at slow_cold; the noise stretch row stays printed unmet.
+     - Model bench at each corner: 53.83, 51.07, 62.22 and 46.63 uV at tt, slow_cold, slow_hot
+       and fast_cold (CI), of which RfbB gives 33.3 uV at slow_cold; the noise stretch row stays
+       printed unmet.
    * - R22
      - At NG = 7 the worst offset of 30 samples scales to about 15 mV.
      - medium
@@ -398,8 +402,8 @@ clean-clone run of commit 8a1614b.
      - high
      - Three 10 x 10 Schottky arrays from each output to each rail, drawn with the core (77,637 um2
        against 65,323), extracted as drawn but for the clamps, whose lines the Makefile puts back.
-     - signoff run signoff/core.toml: SIGNOFF PASS in the CI run of 2026-12-24 (DRC 0, LVS match, dead time 2.62 to
-       7.04 ns, both planted faults caught). vmax as in W2.
+     - signoff run signoff/core.toml: SIGNOFF PASS in the CI run of 2026-12-24 (DRC 0, LVS match,
+       dead time 2.62 to 7.04 ns, both planted faults caught). vmax as in W2.
    * - R24
      - Halving Rk/2 leaves no margin with clamps, and scaling the feedback resistors needs Rk to
        scale too.
@@ -408,13 +412,14 @@ clean-clone run of commit 8a1614b.
        place (W1), and RfbA and RfbB moved apart at the same RfbA || RfbB, so tau stays, the
        coupling ratio is 2.3 and Rin rises to 368 k for the gain of 2. C0 was centred again: units
        of 64.5 um put tt's code 6 at 292.2 kHz, mid-way in its decision band.
-     - mc phases (W1); cal at every corner and crossing: tt code 6 at 292.23 kHz, slow_cold 3, slow_hot 0 and fast_cold 13
-       at 290.83 to 295.03 kHz (CI); the four crossings at 288.91 to 294.44 kHz (signoff sim
-       tests/crossings.toml cal, 2026-12-24).
+     - mc phases (W1); cal at every corner and crossing: tt code 6 at 292.23 kHz, slow_cold 3,
+       slow_hot 0 and fast_cold 13 at 290.83 to 295.03 kHz (CI); the four crossings at 288.91 to
+       294.44 kHz (signoff sim tests/crossings.toml cal, 2026-12-24).
    * - R25
      - Thirty minutes of CI needs about 240 CPU-minutes.
      - medium
      - The levers of W3, each measured. An mc sample at slow_cold still takes 7 to 8 CPU-minutes.
      - The CI run of 2026-12-24 (commit 8a1614b) took 43.8 min of wall time and 299 CPU-minutes
        on 8 cores (76.7 min and 545 CPU-minutes on 2026-12-23); an mc sample took 6 to 7 min with
-       eight runs side by side.
+       eight runs side by side. The run of commit 85287ac took 56.7 min and 389 CPU-minutes for
+       the same simulations.

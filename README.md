@@ -160,7 +160,10 @@ Run time: CI passed in 43.8 min of wall time and 299 CPU-minutes on 8 cores (GNU
 signed off: SIGNOFF PASS for backphasedriver (18 of 18 spec items, both faults caught) and for core
 (DRC, LVS, extraction, dead time, both faults caught). The spec check took 2536 s, against 4493 s
 in the CI of 2026-12-23 (76.7 min, 545 CPU-minutes): an mc sample took about 6 to 7 min with eight
-runs side by side, against 12 to 14 min. `make typ` took 639 s of wall time in this checkout with seven other runs on the machine.
+runs side by side, against 12 to 14 min. A second clean-clone run on commit 85287ac (these
+documents, the cal_ibias bench and a layout script that draws the same GDS) passed too and wrote the
+same values.csv for both configurations, but took 56.7 min and 389 CPU-minutes for the same
+simulations, so the machine's speed varies by about a third between runs. `make typ` took 639 s of wall time in this checkout with seven other runs on the machine.
 
 ## Commands
 

@@ -51,11 +51,12 @@ corner ends at code 0, the bank's end, at 278.85 kHz, inside the 276 kHz limit.
 | 10 uA | 0, 295.03 kHz | 13, 291.67 kHz |
 | 12 uA | 2, 291.10 kHz | 15, 298.14 kHz |
 
-The 10 uA row is from the CI run, the others from cal runs with a second current source beside
-the bench's (signoff sim, 2026-12-24). RST_N may
-be released as early as halfway up the supply ramp, since the search waits for the loop's first
-edges: with RST_N released at 5 us, calibration ends 131.14 us after the release at slow_hot, the
-corner where it ends last (cal_early).
+The 10 uA row is from the CI run, the others from the cal_ibias bench, a cal run with a second
+current source beside the bench's (signoff sim, 2026-12-24).
+
+RST_N may be released as early as halfway up the supply ramp, since the search waits for the
+loop's first edges. With RST_N released at 5 us, calibration ends 131.14 us after the release at
+slow_hot, the corner where it ends last (cal_early).
 
 ## Results
 
