@@ -14,17 +14,17 @@ XRH F H VSS rppd w=1u l=28.85u                 ; Rh/2 7.5 k: across Rk while cal
 XMH H HOLD_H K VSS sg13_hv_nmos w=20u l=0.45u ng=4   ; on-resistance about 0.2 k at 2.7 V
 
 * fixed part, 16 Cu: one instance, since its mismatch moves tau and not the steps
-XCF F VSS cap_cmim w=64.5u l=64.5u m=16            ; 0.72 C0 = 98 pF
+XCF F VSS cap_cmim w=64.5u l=64.5u m=16        ; 0.72 C0 = 100 pF
 
 * bank units, one instance each; bottom plates switched
-XC00 F B0 cap_cmim w=64.5u l=64.5u                 ; bit 0: 1 Cu
-XC10 F B1 cap_cmim w=64.5u l=64.5u                 ; bit 1: 2 Cu
+XC00 F B0 cap_cmim w=64.5u l=64.5u             ; bit 0: 1 Cu
+XC10 F B1 cap_cmim w=64.5u l=64.5u             ; bit 1: 2 Cu
 XC11 F B1 cap_cmim w=64.5u l=64.5u
-XC20 F B2 cap_cmim w=64.5u l=64.5u                 ; bit 2: 4 Cu
+XC20 F B2 cap_cmim w=64.5u l=64.5u             ; bit 2: 4 Cu
 XC21 F B2 cap_cmim w=64.5u l=64.5u
 XC22 F B2 cap_cmim w=64.5u l=64.5u
 XC23 F B2 cap_cmim w=64.5u l=64.5u
-XC30 F B3 cap_cmim w=64.5u l=64.5u                 ; bit 3: 8 Cu
+XC30 F B3 cap_cmim w=64.5u l=64.5u             ; bit 3: 8 Cu
 XC31 F B3 cap_cmim w=64.5u l=64.5u
 XC32 F B3 cap_cmim w=64.5u l=64.5u
 XC33 F B3 cap_cmim w=64.5u l=64.5u
