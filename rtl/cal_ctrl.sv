@@ -3,7 +3,11 @@
 module cal_ctrl #(
     parameter int N_START    = 2,    // rising sense edges before the first trial
     parameter int N_PER      = 2,    // periods in one count: two counts make LIMIT's four periods
-    parameter int LIMIT      = 266,  // four periods at 288.7 kHz: the middle of a code step
+    // Four periods at 295.4 kHz. A bit is kept on four periods under 261 cycles (294.3 kHz) and
+    // dropped on four over 260, and the built bank steps fsw by 1.031 (code 0 to 1) down to 1.016
+    // (14 to 15), so the trim lands in 294.3 to 304.5 kHz wherever the bank reaches it. The wider
+    // margin is left above, since an overshoot that outlasts a trial can only drop a bit wrongly.
+    parameter int LIMIT      = 260,
     parameter int REACH_Q    = 5,    // the count's remaining fall, in quarters of its last fall
     parameter int MAX_FIRST  = 6,    // most counts of the first trial, which also waits out start-up
     parameter int MAX_COUNTS = 4,    // most counts of a later trial
@@ -39,7 +43,7 @@ module cal_ctrl #(
     end
     wire rise = sense_sync[1] & ~sense_sync[2];
 
-    typedef enum logic [1:0] {S_WAIT, S_COUNT, S_DONE} state_t;
+    typedef enum logic [1:0] {S_WAIT, S_APPLY, S_COUNT, S_DONE} state_t;
     state_t state;
 
     logic [2:0]    edges;
@@ -47,7 +51,6 @@ module cal_ctrl #(
     logic [2:0]    counts;
     logic [CW-1:0] cnt;
     logic [CW-1:0] last_count;
-    logic          pending;
     logic          kept_last;
     logic [$clog2(WATCHDOG)-1:0] quiet;
 
@@ -75,6 +78,8 @@ module cal_ctrl #(
     // from the one period before it.
     wire [3:0]    trial    = (bitpos == 2'd3) ? 4'b1000
                            : ((kept_last ? code : (code & ~(mask << 1))) | mask);
+    // a trial code always differs from the code before it, so it is pending until it goes out
+    wire          pending  = (code != trial);
     wire          apply    = pending
                            && cnt >= ((bitpos == 2'd3) ? last_count / 4 : last_count / (4 * N_PER));
 
@@ -87,18 +92,19 @@ module cal_ctrl #(
         else                              quiet <= quiet + 1'b1;
     end
 
+    // Reset holds hold high with every bank unit on, so a reset after done mutes the inputs and
+    // holds the legs in phase at once.
     always_ff @(posedge clk or negedge rst_q) begin
         if (!rst_q) begin
             state      <= S_WAIT;
             code       <= 4'd15;
-            hold       <= 1'b0;
+            hold       <= 1'b1;
             done       <= 1'b0;
             edges      <= '0;
             bitpos     <= 2'd3;
             counts     <= '0;
             cnt        <= '0;
             last_count <= '0;
-            pending    <= 1'b0;
             kept_last  <= 1'b0;
             fault      <= 1'b0;
         end else if (timeout) begin
@@ -106,26 +112,35 @@ module cal_ctrl #(
             hold    <= 1'b0;
             done    <= 1'b1;
             fault   <= 1'b1;
-            pending <= 1'b0;
             state   <= S_DONE;
         end else begin
             case (state)
                 S_WAIT: begin
-                    hold <= 1'b1;
                     if (rise) begin
                         cnt <= CW'(1);
                         if (edges == 3'(N_START - 1)) begin
                             last_count <= cnt;
-                            pending    <= 1'b1;
                             bitpos     <= 2'd3;
                             edges      <= '0;
                             counts     <= '0;
-                            state      <= S_COUNT;
+                            state      <= S_APPLY;
                         end else begin
                             edges <= edges + 1'b1;
                         end
                     end else begin
                         cnt <= cnt_next;
+                    end
+                end
+
+                // The period in which the trial code goes out runs partly at the old code, so it
+                // is left out and the trial's first count starts at the next rising edge.
+                S_APPLY: begin
+                    cnt <= cnt_next;
+                    if (apply) begin
+                        code <= trial;
+                    end else if (rise && !pending) begin
+                        cnt   <= CW'(1);
+                        state <= S_COUNT;
                     end
                 end
 
@@ -135,12 +150,7 @@ module cal_ctrl #(
                         edges      <= '0;
                         cnt        <= CW'(1);
                         last_count <= cnt;
-                        if (pending) begin
-                            // the count closed before its code went out
-                            code       <= trial;
-                            pending    <= 1'b0;
-                            counts     <= '0;
-                        end else if (!decide) begin
+                        if (!decide) begin
                             counts     <= counts + 1'b1;
                         end else if (bitpos == 2'd0) begin
                             code  <= kept;
@@ -149,16 +159,12 @@ module cal_ctrl #(
                             state <= S_DONE;
                         end else begin
                             kept_last  <= keep;
-                            pending    <= 1'b1;
                             bitpos     <= bitpos - 1'b1;
                             counts     <= '0;
+                            state      <= S_APPLY;
                         end
                     end else begin
                         if (rise) edges <= edges + 1'b1;
-                        if (apply) begin
-                            code    <= trial;
-                            pending <= 1'b0;
-                        end
                         cnt <= cnt_next;
                     end
                 end

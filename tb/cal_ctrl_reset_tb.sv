@@ -30,7 +30,7 @@ module cal_ctrl_reset_tb;
     // a concatenation of nets that are all known.
     int   passed = 0, failed = 0;
     logic armed = 1'b0;
-    int   samples, unknown;
+    int   samples, unknown, released_in_reset;
     wire  outputs_unknown = (^{code, hold, done, fault}) === 1'bx;
 
     always @(clk) begin
@@ -38,6 +38,13 @@ module cal_ctrl_reset_tb;
             samples++;
             if (outputs_unknown) unknown++;
         end
+    end
+
+    // In reset hold is high and the code is 15, read 1 ps after each clock edge and after reset
+    // is asserted, once the asynchronous reset has reached the outputs.
+    always @(clk or negedge rst_n) begin
+        #0.001;
+        if (armed && rst_n === 1'b0 && (hold !== 1'b1 || code !== 4'd15)) released_in_reset++;
     end
 
     always @(outputs_unknown) begin
@@ -56,14 +63,18 @@ module cal_ctrl_reset_tb;
     task automatic close_phase(input string what, input int least);
         check(samples >= least && unknown == 0,
               $sformatf("%s: %0d unknown outputs in %0d clock edges", what, unknown, samples));
+        check(released_in_reset == 0,
+              $sformatf("%s: hold low or code not 15 in reset at %0d samples", what, released_in_reset));
         samples = 0;
         unknown = 0;
+        released_in_reset = 0;
     endtask
 
     initial begin
         $timeformat(-9, 1, " ns", 1);
         samples = 0;
         unknown = 0;
+        released_in_reset = 0;
 
         // power-on reset with sense low, then no oscillation until the watchdog ends the search
         rst_n = 1'b0;
@@ -123,8 +134,11 @@ module cal_ctrl_reset_tb;
         close_phase("short reset and a release on a clock edge", 4000);
 
         // reset after done, held with the oscillation stopped
+        check(done === 1'b1 && hold === 1'b0, "done before the last reset");
         rst_n = 1'b0;
         osc_on = 1'b0;
+        #1;
+        check(hold === 1'b1 && done === 1'b0 && code === 4'd15, "hold high at once in a reset after done");
         #(20.0e3);
         close_phase("reset after done", 300);
 
