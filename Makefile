@@ -5,6 +5,9 @@
 #   make mc VDD=2.7 the fixed-seed mismatch samples at the corner of that supply (2.7: slow_cold)
 #   make blocks     the block benches at every corner, on the schematics
 #   make eff-sweep  efficiency against modulation index at tt and slow_hot
+#   make crossings  calibration at the crossings of the specification's ranges
+#   make cal-ibias  calibration at slow_hot and fast_cold with IBIAS at 9 and 12 uA
+#   make cal-reset  calibration at tt, then a second reset of 2 us after DONE
 #   make model-sweep  the model's fsw against code and THD against level at every corner
 #   make plots      the datasheet's curves from the committed figures in doc/results
 #   make flow       cal_ctrl through the stock OpenROAD flow, routed, with its violations and slack
@@ -17,6 +20,7 @@ CONFIG := signoff/backphasedriver.toml
 SIM := signoff sim $(CONFIG)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,slow_cold,slow_hot,fast_cold
+CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_bcs,fast_cold_wcs
 JOBS ?= $(shell nproc)
 VDD ?= 2.7
 MC_CORNER := $(if $(filter 2.7,$(VDD)),slow_cold,$(if $(filter 3.3,$(VDD)),tt,$(if $(filter 3.6,$(VDD)),fast_cold,unknown)))
@@ -24,7 +28,7 @@ SAMPLES ?= 30
 INDICES ?= 0.1,0.25,0.5,0.75,0.9
 BLOCKS := integrator_ac comparator_delay core_delay leg_ron bias_dc level_shift
 
-.PHONY: all venv typ corners mc blocks eff-sweep model-sweep plots flow test clean
+.PHONY: all venv typ corners mc blocks eff-sweep crossings cal-ibias cal-reset model-sweep plots flow test clean
 all: venv build/cal_ctrl/cal_ctrl.vvp build/extracted/core_fingers.spice
 
 venv: .venv/stamp
@@ -75,6 +79,15 @@ blocks: all
 eff-sweep: all
 	$(SIM) eff --corner tt,slow_hot --at index=$(INDICES) --samples 0 -j $(JOBS) --out run/eff-sweep
 
+crossings: all
+	signoff sim tests/crossings.toml cal --corner $(CROSSINGS) -j $(JOBS) --out run/crossings
+
+cal-ibias: all
+	$(SIM) cal --corner slow_hot,fast_cold --at ibias_scale=0.9,1.2 --samples 0 -j $(JOBS) --out run/cal-ibias
+
+cal-reset: all
+	$(SIM) cal --corner tt --at t_reset2=150u --samples 0 --out run/cal-reset
+
 model-sweep: venv
 	$(PY) -m backphasedriver.plots sweep
 
@@ -87,7 +100,9 @@ flow:
 test: all
 	$(PY) -m pytest -q tests
 	$(MAKE) --no-print-directory test-cal_ctrl
-	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+	for config in $(CONFIGS); do \
+	  /usr/bin/time -f "$$config: %e s wall, %U s user, %S s system" signoff run $$config -j $(JOBS) || exit 1; \
+	done
 	@echo "== signoff/pending: every figure not met yet and every part not built yet"
 	@cat signoff/pending
 

@@ -1,5 +1,4 @@
-* reset and clock
-Vrst rst_n 0 PWL(0 0 {t_release} 0 {t_release + 10n} {vddd})
+* clock
 Vosc osc_cntl 0 1
 Aosc osc_cntl d_clk osc_19m2
 .model osc_19m2 d_osc cntl_array=[0 2] freq_array=[19.2meg 19.2meg] duty_cycle=0.5 init_phase=0

@@ -12,6 +12,7 @@ cal_tone: calibration with a -6 dBFS 1 kHz tone at the input, at its peak at res
 Vinp inp vcm SIN(0 0.125 1k 0 0 82.8)
 Vinn inn vcm SIN(0 0.125 1k 0 0 262.8)
 
+Vrst rst_n 0 PWL(0 0 {t_release} 0 {t_release + 10n} {vddd})
 .include cal_logic.inc
 .control
 save v(vdd) v(vcm) v(inp) v(inn) v(outp) v(outn) v(done) v(rst_n) v(hold) v(code3) v(code2) v(code1) v(code0) v(xdut.xp.xf.f) v(xdut.xn.xf.f) v(sense) v(tick) v(k10) v(k9) v(k8) v(k7) v(k6) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0)

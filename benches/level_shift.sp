@@ -7,10 +7,11 @@ level_shift: up-shift settling, down-shift delay and idle supply currents
 Vvdd vdd 0 PWL(0 0 10u {vdd})
 Vvddd vddd 0 PWL(0 0 10u {vddd})
 
-* inputs at VDDD levels, following the VDDD ramp: code 15 -> 0 at 20 us -> 15 at 25 us; HOLD inverse
+* inputs at VDDD levels, following the VDDD ramp: code 15 and HOLD high
+* as in the logic's reset, both low at 20 us and high again at 25 us
 Vcode cpat 0 PWL(0 1 20u 1 20.002u 0 25u 0 25.002u 1)
 Bcode code 0 V = v(vddd) * v(cpat)
-Bhold hold 0 V = v(vddd) * (1 - v(cpat))
+Bhold hold 0 V = v(vddd) * v(cpat)
 Vsense sense_h 0 PULSE(0 {vdd} 30u 2n 2n {1/600k-2n} {1/300k} 2)
 
 XLS code code code code hold sense_h ch3 ch2 ch1 ch0 hold_h sense vdd vddd 0 level_shift
@@ -38,8 +39,8 @@ let t3 = 1e-3
 let t4 = 1e-3
 meas tran t1 trig v(code) val=dmid fall=1 targ v(ch0) val=lo fall=1
 meas tran t2 trig v(code) val=dmid rise=1 td=21u targ v(ch0) val=hi rise=1 td=21u
-meas tran t3 trig v(hold) val=dmid rise=1 td=11u targ v(hold_h) val=hi rise=1 td=11u
-meas tran t4 trig v(hold) val=dmid fall=1 td=21u targ v(hold_h) val=lo fall=1 td=21u
+meas tran t3 trig v(hold) val=dmid fall=1 td=11u targ v(hold_h) val=lo fall=1 td=11u
+meas tran t4 trig v(hold) val=dmid rise=1 td=21u targ v(hold_h) val=hi rise=1 td=21u
 let tup_ns = max(max(t1, t2), max(t3, t4)) * 1e9
 let d1 = 1e-3
 let d2 = 1e-3
@@ -57,7 +58,7 @@ meas tran c4 find v(ch0) at=4u
 meas tran h4 find v(hold_h) at=4u
 meas tran c9 find v(ch0) at=9u
 meas tran h9 find v(hold_h) at=9u
-let preset_ok = (c4 gt 0.2 * vdd) * (h4 lt 0.2 * vdd) * (c9 gt 0.45 * vdd) * (h9 lt 0.45 * vdd)
+let preset_ok = (c4 gt 0.2 * vdd) * (h4 gt 0.2 * vdd) * (c9 gt 0.45 * vdd) * (h9 gt 0.45 * vdd)
 print tup_ns tdown_ns idd_ua iddd_ua cin_ff preset_ok
 .endc
 .end

@@ -1,8 +1,8 @@
 .subckt fb_pole OUT X K HOLD_H CODE_H3 CODE_H2 CODE_H1 CODE_H0 VDD VSS
 * tau = Cfb (RfbA || RfbB) in phase, where K carries no current; T^2 ~ 48 tau td sizes C0
-* (the first-harmonic phase condition reads 9 % high). Cu = 64.5 um square, 6.2 pF, so C0 = 139 pF:
-* on the extracted core tt calibrated to code 4 with 67 um units and sat at the top of code 6's
-* decision band with 64 um units and the stronger coupling, and 64.5 um puts it mid-band.
+* (the first-harmonic phase condition reads 9 % high). Cu = 62 um square, 5.8 pF, so C0 = 128 pF.
+* The corners need Cfb over a span of 1.78 against the bank's 31/16, and 62 um units put that
+* span in the middle of the bank: slow_hot trims near code 1 and fast_cold near code 14.
 * Differential transresistance RfbA + RfbB + RfbA RfbB / (Rk/2) = 736 k, so the integrator's
 * 368 k Rin gives a gain of 2 with Rk in place.
 
@@ -14,24 +14,24 @@ XRH F H VSS rppd w=1u l=28.85u                 ; Rh/2 7.5 k: across Rk while cal
 XMH H HOLD_H K VSS sg13_hv_nmos w=20u l=0.45u ng=4   ; on-resistance about 0.2 k at 2.7 V
 
 * fixed part, 16 Cu: one instance, since its mismatch moves tau and not the steps
-XCF F VSS cap_cmim w=64.5u l=64.5u m=16        ; 0.72 C0 = 100 pF
+XCF F VSS cap_cmim w=62u l=62u m=16          ; 0.72 C0 = 92 pF
 
 * bank units, one instance each; bottom plates switched
-XC00 F B0 cap_cmim w=64.5u l=64.5u             ; bit 0: 1 Cu
-XC10 F B1 cap_cmim w=64.5u l=64.5u             ; bit 1: 2 Cu
-XC11 F B1 cap_cmim w=64.5u l=64.5u
-XC20 F B2 cap_cmim w=64.5u l=64.5u             ; bit 2: 4 Cu
-XC21 F B2 cap_cmim w=64.5u l=64.5u
-XC22 F B2 cap_cmim w=64.5u l=64.5u
-XC23 F B2 cap_cmim w=64.5u l=64.5u
-XC30 F B3 cap_cmim w=64.5u l=64.5u             ; bit 3: 8 Cu
-XC31 F B3 cap_cmim w=64.5u l=64.5u
-XC32 F B3 cap_cmim w=64.5u l=64.5u
-XC33 F B3 cap_cmim w=64.5u l=64.5u
-XC34 F B3 cap_cmim w=64.5u l=64.5u
-XC35 F B3 cap_cmim w=64.5u l=64.5u
-XC36 F B3 cap_cmim w=64.5u l=64.5u
-XC37 F B3 cap_cmim w=64.5u l=64.5u
+XC00 F B0 cap_cmim w=62u l=62u               ; bit 0: 1 Cu
+XC10 F B1 cap_cmim w=62u l=62u               ; bit 1: 2 Cu
+XC11 F B1 cap_cmim w=62u l=62u
+XC20 F B2 cap_cmim w=62u l=62u               ; bit 2: 4 Cu
+XC21 F B2 cap_cmim w=62u l=62u
+XC22 F B2 cap_cmim w=62u l=62u
+XC23 F B2 cap_cmim w=62u l=62u
+XC30 F B3 cap_cmim w=62u l=62u               ; bit 3: 8 Cu
+XC31 F B3 cap_cmim w=62u l=62u
+XC32 F B3 cap_cmim w=62u l=62u
+XC33 F B3 cap_cmim w=62u l=62u
+XC34 F B3 cap_cmim w=62u l=62u
+XC35 F B3 cap_cmim w=62u l=62u
+XC36 F B3 cap_cmim w=62u l=62u
+XC37 F B3 cap_cmim w=62u l=62u
 
 * switches scale with the bit, so every bit has the same R C
 * the unit switch is about 1 k at slow corners against 86 k of the unit at 300 kHz

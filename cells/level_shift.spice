@@ -1,7 +1,8 @@
 .subckt level_shift CODE3 CODE2 CODE1 CODE0 HOLD SENSE_H CODE_H3 CODE_H2 CODE_H1 CODE_H0 HOLD_H SENSE
 + VDD VDDD VSS
-* the up-shifters come up with CODE_H high and HOLD_H low while VDDD is still below the nmos
-* threshold, the values of the logic's reset, so no bank plate floats during the supply ramp
+* the up-shifters come up with CODE_H and HOLD_H high while VDDD is still below the nmos
+* threshold, the values of the logic's reset, so no bank plate floats and the inputs stay muted
+* during the supply ramp
 
 * input complements, lv: every terminal within VDDD
 XI3 CODE3 CODE3B VDDD VSS level_shift_inv_lv
@@ -15,9 +16,7 @@ XU3 CODE3 CODE3B CODE_H3 VDD VSS level_shift_up
 XU2 CODE2 CODE2B CODE_H2 VDD VSS level_shift_up
 XU1 CODE1 CODE1B CODE_H1 VDD VSS level_shift_up
 XU0 CODE0 CODE0B CODE_H0 VDD VSS level_shift_up
-XUH HOLDB HOLD HOLDB_H VDD VSS level_shift_up     ; swapped pair: HOLD_H presets low
-XMHP HOLD_H HOLDB_H VDD VDD sg13_hv_pmos w=2u l=0.4u   ; Rh switch gate, about 0.2 pF
-XMHN HOLD_H HOLDB_H VSS VSS sg13_hv_nmos w=1u l=0.45u
+XUH HOLD HOLDB HOLD_H VDD VSS level_shift_up
 
 * down-shifter
 XMDP SB SENSE_H VDDD VDDD sg13_hv_pmos w=2u l=0.4u   ; thick gate takes VDD; w for 1.08 V of drive at slow_cold
