@@ -2,6 +2,7 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -22,8 +23,15 @@ LLOAD = 100e-6
 AA_HZ = 40e3                     # continuous-time anti-alias ahead of the sampler
 SAMPLE_HZ = 2e6
 STEP = 20e-9
+MAX_STEP = 100e-9
+
+# The anti-alias filter is over 150 dB down where a slower sampler would fold the switching into the
+# audio band.
+MIN_SAMPLE_HZ = 10 * AA_HZ
+CLOCK_HZ = 19.2e6
 
 PARAMS = Path(__file__).with_name("params")
+CAL_CTRL = Path(__file__).resolve().parent.parent / "rtl" / "cal_ctrl.sv"
 KEYS = ("corner", "temp_c", "vdd", "code",
         "rin_ohm", "rfb_a_ohm", "rfb_b_ohm", "rk_half_ohm", "cint_f", "cu_f",
         "a0_db", "gbw_hz", "excess_ns",
@@ -82,9 +90,13 @@ class Driver:
     """Both polarities, the bridge load and an anti-alias filter as one linear system per leg state."""
 
     def __init__(self, p, code=None, amplitude=0.0, tone=1000.0, cfb_scale_n=1.0, skew_n=0.0,
-                 coupled=True, integrator_residual=True):
+                 coupled=True, integrator_residual=True, step=STEP):
         # coupled=False opens both Rk and the load, which also pulls the polarities together
+        if not 0 < step <= MAX_STEP:
+            raise ValueError(f"a step of {step * 1e9:g} ns is outside 0 to {MAX_STEP * 1e9:g} ns, "
+                             "which the comparator's crossing search needs")
         self.p = p
+        self.step = step
         self.vdd = float(p["vdd"])
         self.vcm = self.vdd / 2
         code = p["code"] if code is None else code
@@ -122,7 +134,34 @@ class Driver:
         p, vdd = self.p, self.vdd
         return {"high": (vdd, p["ron_p_ohm"]), "low": (0.0, p["ron_n_ohm"]),
                 "diode_high": (vdd + p["diode_p_v"], p["diode_p_ohm"]),
-                "diode_low": (-p["diode_n_v"], p["diode_n_ohm"])}[mode]
+                "diode_low": (-p["diode_n_v"], p["diode_n_ohm"]),
+                # Cout slewed by the load current over the dead time has the mean of a source
+                # behind dead / (2 Cout).
+                "slew_high": (vdd, self.dead[False] / (2 * p["cout_f"])),
+                "slew_low": (0.0, self.dead[True] / (2 * p["cout_f"]))}[mode]
+
+    def dead_node(self, target, current, dead):
+        """The node while both devices are off: slewed by the load current from the rail just left
+        and clamped a diode drop beyond either rail. Gives the mode to hold and (delay, action)
+        pairs to follow, where the action is the clamp's mode or the edge."""
+        old = "low" if target == "high" else "high"
+        if current == 0.0:
+            return old, []
+        cout = self.p["cout_f"]
+        clamp = "diode_low" if current > 0 else "diode_high"
+        ramp = cout * abs(self.leg(old)[0] - self.leg(clamp)[0]) / abs(current)
+        follow = []
+
+        # the edge where the slew crosses VDD/2 towards the new rail
+        if (current > 0) == (target == "low"):
+            cross = cout * self.vdd / (2 * abs(current))
+            if cross < dead:
+                follow.append((cross, "edge"))
+
+        # a ramp that reaches the clamp: a step of equal area at its middle
+        if ramp < dead:
+            return old, follow + [(ramp / 2, clamp)]
+        return "slew_" + old, follow
 
     def rows(self, modes):
         """Linear expressions of OUT_P and OUT_N in the state."""
@@ -181,12 +220,12 @@ class Driver:
         # tone
         a[SIN, COS] = self.omega
         a[COS, SIN] = -self.omega
-        self.cache[modes] = (a, transition(a, STEP))
+        self.cache[modes] = (a, transition(a, self.step))
         return a
 
     def propagator(self, modes, dt):
         a = self.matrix(modes)
-        if abs(dt - STEP) < 1e-15:
+        if abs(dt - self.step) < 1e-15:
             return self.cache[modes][1]
         return transition(a, dt)
 
@@ -211,18 +250,20 @@ class Driver:
             z[o + F] = self.vcm
         return z
 
-    def run(self, stop, antiphase=False, sample=False):
-        """Event-driven run; returns the OUT edge times of each polarity and, if asked, samples."""
+    def run(self, stop, antiphase=False, every=None):
+        """Event-driven run; returns the OUT edge times of each polarity and a sample of the load
+        voltage every so many steps. The comparator's decisions are kept in self.decisions."""
         z = self.initial(antiphase)
         above = [z[VINT] > self.vcm, z[3 + VINT] > self.vcm]
         modes = ["high" if above[0] else "low", "high" if above[1] else "low"]
         events = []                                   # (time, polarity, action, target)
         edges = ([], [])
+        self.decisions = ([], [])
+        edge_due = [False, False]
         samples = []
-        every = max(1, round(1 / (SAMPLE_HZ * STEP)))
         t, n = 0.0, 0
         while t < stop:
-            grid = (n + 1) * STEP
+            grid = (n + 1) * self.step
             t_next = min([grid] + [e[0] for e in events])
             dt = t_next - t
             key = tuple(modes)
@@ -240,9 +281,11 @@ class Driver:
                 above[k] = not above[k]
                 slope = abs(self.matrix(key)[3 * k + VINT] @ z)
                 rising = above[k]
+                self.decisions[k].append((t, rising))
                 t_on = t + self.delay_at(rising, slope, k)
                 t_off = t_on - self.dead[rising]
                 target = "high" if rising else "low"
+                edge_due[k] = True
                 events = [e for e in events if e[1] != k]
                 events += [(max(t_off, t), k, "off", target), (max(t_on, t), k, "on", target)]
                 events.sort()
@@ -251,27 +294,23 @@ class Driver:
             z, t = z_new, t_next
             if t == grid:
                 n += 1
-                if sample and n % every == 0:
+                if every and n % every == 0:
                     samples.append(self.output(z))
             while events and events[0][0] <= t:
                 _, k, action, target = events.pop(0)
                 if action == "off":
-                    # On a hard edge the old rail holds the node through the dead time, so the
-                    # body diode's drop there is left out; a soft edge slews the pad and junctions.
                     current = z[IL] if k == 0 else -z[IL]        # out of the node into the load
-                    soft = (current < 0) if target == "high" else (current > 0)
-                    if soft:
-                        on = [e[0] for e in events if e[1] == k and e[2] == "on"][0]
-                        jump = t + self.p["cout_f"] * self.vdd / (2 * abs(current))
-                        if jump < on:
-                            events.append((jump, k, "diode", target))
-                            events.sort()
-                elif action == "diode":
-                    modes[k] = "diode_" + target
+                    on = next(e[0] for e in events if e[1] == k and e[2] == "on")
+                    modes[k], follow = self.dead_node(target, current, on - t)
+                    events += [(t + delay, k, then, target) for delay, then in follow]
+                    events.sort()
+                elif action.startswith("diode"):
+                    modes[k] = action
+                elif edge_due[k]:
+                    # the slew's crossing, or else the on edge
                     edges[k].append((t, target == "high"))
-                else:
-                    if not modes[k].startswith("diode"):
-                        edges[k].append((t, target == "high"))
+                    edge_due[k] = False
+                if action == "on":
                     modes[k] = target
         return edges, np.asarray(samples)
 
@@ -349,26 +388,28 @@ def noise_gains(p):
     """Closed-loop gains from each source of one polarity to the differential output."""
     rin, ra, rb, rk = p["rin_ohm"], p["rfb_a_ohm"], p["rfb_b_ohm"], p["rk_half_ohm"]
     rt = ra + rb + ra * rb / rk
-    return {"integrator": 1 + ra / rk + rt / rin, "rin": rt / rin, "rfb_a": 1.0,
-            "rfb_b": 1 + ra / rk, "rk_half": ra / rk}
+    return {"integrator": 1 + ra / rk + rt / rin, "rin": rt / rin, "rfba": 1.0,
+            "rfbb": 1 + ra / rk, "rkhalf": ra / rk}
 
 
 def noise(p):
-    """A-weighted output noise, 20 Hz to 20 kHz, differential, both polarities: a .noise estimate."""
+    """A-weighted output noise, 20 Hz to 20 kHz, differential, both polarities: a .noise estimate.
+    Gives the total and each source's share."""
     f = np.geomspace(20.0, 20e3, 2000)
+    weight = a_weight(f) ** 2
     amp = np.exp(np.interp(np.log(f), np.log(p["noise_hz"]), np.log(p["noise_v_rthz"])))
     gains = noise_gains(p)
     kt4 = 4 * BOLTZMANN * (p["temp_c"] + 273.15)
-    resistors = {"rin": p["rin_ohm"], "rfb_a": p["rfb_a_ohm"], "rfb_b": p["rfb_b_ohm"],
-                 "rk_half": p["rk_half_ohm"]}
-    density = 2 * (gains["integrator"] * amp) ** 2
-    parts = {"integrator": np.trapezoid(2 * (gains["integrator"] * amp) ** 2 * a_weight(f) ** 2, f)}
+    resistors = {"rin": p["rin_ohm"], "rfba": p["rfb_a_ohm"], "rfbb": p["rfb_b_ohm"],
+                 "rkhalf": p["rk_half_ohm"]}
+
+    # each source once in each polarity, all uncorrelated
+    density = {"integrator": 2 * (gains["integrator"] * amp) ** 2}
     for name, r in resistors.items():
-        psd = 2 * kt4 * r * gains[name] ** 2
-        density = density + psd
-        parts[name] = np.trapezoid(psd * a_weight(f) ** 2, f)
-    total = math.sqrt(np.trapezoid(density * a_weight(f) ** 2, f))
-    return total, {name: math.sqrt(value) for name, value in parts.items()}
+        density[name] = 2 * kt4 * r * gains[name] ** 2 * np.ones_like(f)
+    parts = {name: math.sqrt(np.trapezoid(psd * weight, f)) for name, psd in density.items()}
+    total = math.sqrt(sum(value ** 2 for value in parts.values()))
+    return total, parts
 
 
 def idle_fsw(p, code=None, stop=250e-6):
@@ -376,12 +417,61 @@ def idle_fsw(p, code=None, stop=250e-6):
     return frequency(rises(edges[0]))
 
 
-def thd_run(p, code=None, index=0.5, tone=1000.0, periods=4, settle=0.5e-3):
-    rate = tone * round(SAMPLE_HZ / tone)
-    driver = Driver(p, code, amplitude=index * FULL_SCALE, tone=tone)
-    if abs(rate - SAMPLE_HZ) > 1e-6:
-        raise ValueError("the tone must divide the sample rate")
-    _, samples = driver.run(settle + periods / tone, sample=True)
+def cal_limit(path=CAL_CTRL):
+    """LIMIT of the calibration logic, read from its source each time."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ParamsError(f"cannot read the calibration logic {path}: {error.strerror}") from None
+    match = re.search(r"\bparameter\s+int\s+LIMIT\s*=\s*(\d+)", text)
+    if not match:
+        raise ParamsError(f"{path} gives no LIMIT parameter")
+    return int(match.group(1))
+
+
+def calibrated_code(p, limit):
+    """The code the calibration logic ends at: a binary search from the MSB that keeps each bit
+    while the clock cycles in four periods at the trial code are at most LIMIT."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        fsw = idle_fsw(p, code | bit)
+        if not math.isfinite(fsw):
+            raise ValueError(f"the model does not switch at code {code | bit}")
+        if 4 * CLOCK_HZ / fsw <= limit:
+            code |= bit
+    return code
+
+
+def sampling(step, tone):
+    """Steps between THD samples and the rate they give, with whole samples in a tone period."""
+    every = max(1, math.floor(1 / (SAMPLE_HZ * step) + 1e-9))
+    rate = 1 / (every * step)
+    if rate < MIN_SAMPLE_HZ:
+        raise ValueError(f"a {step * 1e9:g} ns step samples at {rate / 1e3:.4g} kHz, "
+                         f"below the {MIN_SAMPLE_HZ / 1e3:g} kHz the anti-alias filter needs")
+    per = rate / tone
+    if abs(per - round(per)) > 1e-6 * per:
+        raise ValueError(f"a {step * 1e9:g} ns step samples at {rate / 1e6:.6g} MHz, which holds "
+                         f"no whole number of samples in a period of {tone:g} Hz")
+    return every, rate
+
+
+def thd_sampling(index, tone, periods, step):
+    """Checks a THD run's arguments; gives the steps between samples and the sample rate."""
+    if not 0 < index <= 1:
+        raise ValueError(f"index {index:g} is outside 0 to 1 of full scale")
+    if not 20 <= tone <= 10e3:
+        raise ValueError(f"a tone of {tone:g} Hz is outside 20 Hz to 10 kHz, "
+                         "where its second harmonic is below 20 kHz")
+    if periods < 1:
+        raise ValueError("THD needs at least one tone period")
+    return sampling(step, tone)
+
+
+def thd_run(p, code=None, index=0.5, tone=1000.0, periods=4, settle=0.5e-3, step=STEP):
+    every, rate = thd_sampling(index, tone, periods, step)
+    driver = Driver(p, code, amplitude=index * FULL_SCALE, tone=tone, step=step)
+    _, samples = driver.run(settle + periods / tone, every=every)
     return thd(samples, rate, tone, periods)
 
 
@@ -424,48 +514,63 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"error: {message}\n")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="PSSO driver model of errors and noise")
+    parser = Parser(description="PSSO driver model of errors and noise")
     parser.add_argument("--params", default=str(PARAMS / "tt.json"), help="corner parameter file")
     parser.add_argument("--code", type=int, help="bank code (default: the file's)")
+    parser.add_argument("--cal", action="store_true", help="the code that the calibration logic chooses")
     parser.add_argument("--index", type=float, default=0.5, help="tone amplitude, of full scale")
     parser.add_argument("--tone", type=float, default=1000.0, help="Hz")
     parser.add_argument("--periods", type=int, default=4)
+    parser.add_argument("--step-ns", type=float, default=STEP * 1e9, help="time step of the run")
     parser.add_argument("--fsw", action="store_true", help="idle switching frequency")
     parser.add_argument("--thd", action="store_true", help="THD of the load voltage, AES17 20 kHz")
     parser.add_argument("--noise", action="store_true", help="A-weighted output noise, a .noise estimate")
     parser.add_argument("--lock", action="store_true", help="lock range against P-N mismatch")
     args = parser.parse_args(argv)
-    try:
-        p = load_params(args.params)
-    except ParamsError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
     if args.code is not None and not 0 <= args.code <= 15:
-        print("error: code must be 0 to 15", file=sys.stderr)
-        return 2
+        parser.error("code must be 0 to 15")
+    if args.code is not None and args.cal:
+        parser.error("--code and --cal exclude each other")
     chosen = [args.fsw, args.thd, args.noise, args.lock]
     if not any(chosen):
         args.thd = args.noise = True
-    code = p["code"] if args.code is None else args.code
-    print(f"model at {p['corner']}, code {code}")
 
-    if args.fsw:
-        show("fsw_khz", idle_fsw(p, code) * 1e-3)
-    if args.thd:
-        show("thd_pct", thd_run(p, code, args.index, args.tone, args.periods) * 100)
-    if args.noise:
-        total, parts = noise(p)
-        print("noise: A-weighted, 20 Hz to 20 kHz, differential, a .noise estimate")
-        show("noise_uv", total * 1e6)
-        for name, value in parts.items():
-            show(f"noise_{name}_uv", value * 1e6)
-    if args.lock:
-        edge, table = lock_range(p, code)
-        print("lock: cfb mismatch %, free-running fsw difference %, gap %, phase %, locked")
-        for mismatch, diff, gap, phase, locked in table:
-            print(f"  {mismatch * 100:6.2f} {diff:8.3f} {gap:8.4f} {phase:8.3f} {locked:.0f}")
-        show("lock_range_pct", edge)
+    try:
+        p = load_params(args.params)
+        step = args.step_ns * 1e-9
+        if args.thd:
+            thd_sampling(args.index, args.tone, args.periods, step)
+        if args.cal:
+            code = calibrated_code(p, cal_limit())
+        else:
+            code = p["code"] if args.code is None else args.code
+        print(f"model at {p['corner']}, code {code}")
+
+        if args.fsw:
+            show("fsw_khz", idle_fsw(p, code) * 1e-3)
+        if args.thd:
+            show("thd_pct", thd_run(p, code, args.index, args.tone, args.periods, step=step) * 100)
+        if args.noise:
+            total, parts = noise(p)
+            print("noise: A-weighted, 20 Hz to 20 kHz, differential, a .noise estimate")
+            show("noise_uv", total * 1e6)
+            for name, value in parts.items():
+                show(f"noise_{name}_uv", value * 1e6)
+        if args.lock:
+            edge, table = lock_range(p, code)
+            print("lock: cfb mismatch %, free-running fsw difference %, gap %, phase %, locked")
+            for mismatch, diff, gap, phase, locked in table:
+                print(f"  {mismatch * 100:6.2f} {diff:8.3f} {gap:8.4f} {phase:8.3f} {locked:.0f}")
+            show("lock_range_pct", edge)
+    except (ParamsError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     return 0
 
 

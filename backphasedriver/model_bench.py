@@ -62,7 +62,7 @@ def need(figures, name, deck):
     return value
 
 
-def block_params(folder, corner, code):
+def block_params(folder, corner):
     figures = {}
     for name in DECKS:
         found, text = simulate(render(name, folder))
@@ -85,7 +85,6 @@ def block_params(folder, corner, code):
         "corner": corner,
         "temp_c": float(os.environ["SIGNOFF_TEMP"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "code": code,
         "rin_ohm": need(passives, "rin_ohm", "model_passives"),
         "rfb_a_ohm": need(passives, "rfb_a_ohm", "model_passives"),
         "rfb_b_ohm": need(passives, "rfb_b_ohm", "model_passives"),
@@ -114,16 +113,8 @@ def block_params(folder, corner, code):
     return params
 
 
-def typical_code():
-    text = (ROOT / "benches" / "typical_code.inc").read_text()
-    match = re.search(r"\.param\s+code\s*=\s*(\d+)", text)
-    if not match:
-        raise BenchError("benches/typical_code.inc gives no code")
-    return int(match.group(1))
-
-
-def transistor_fsw(folder):
-    deck = render("driver", folder, {"tstep": TSTEP, "tstop": TSTOP})
+def transistor_fsw(folder, code):
+    deck = render("driver", folder, {"tstep": TSTEP, "tstop": TSTOP, "code": str(code)})
     simulate(deck)
     raw = folder / "model_driver.raw"
     if not raw.exists():
@@ -141,9 +132,10 @@ def show(name, value):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
-    code = typical_code()
     try:
-        params = block_params(folder, corner, code)
+        limit = model.cal_limit(ROOT / "rtl" / "cal_ctrl.sv")
+        params = block_params(folder, corner)
+        params["code"] = code = model.calibrated_code(params, limit)
         path = folder / f"{corner}.json"
         path.write_text(json.dumps(params, indent=1) + "\n")
         params = model.load_params(path)
@@ -155,22 +147,25 @@ def main():
         for name, value in (("fsw", fsw_model), ("thd", thd), ("noise", noise)):
             if not math.isfinite(value) or value <= 0:
                 raise BenchError(f"the model gives no {name}")
-        driver = transistor_fsw(folder)
+        driver = transistor_fsw(folder, code)
     except (BenchError, model.ParamsError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
     fsw_transistor = driver["fsw_khz"] * 1e3
-    print(f"model at {corner}, code {code}; noise is an A-weighted .noise estimate")
+    print(f"model at {corner}, code {code}, the calibration logic's choice with LIMIT {limit}; "
+          "noise is an A-weighted .noise estimate")
+    show("code", code)
+    show("cal_limit", limit)
     show("thd_pct", thd * 100)
     show("noise_uv", noise * 1e6)
+    for name, value in parts.items():
+        show(f"noise_{name}_uv", value * 1e6)
     show("fsw_khz", fsw_model * 1e-3)
     show("fsw_transistor_khz", fsw_transistor * 1e-3)
     show("fsw_error_pct", abs(fsw_model - fsw_transistor) / fsw_transistor * 100)
     show("transistor_phase_pct", driver["phase_pct"])
     show("lock_range_pct", lock_range)
-    for name, value in parts.items():
-        show(f"noise_{name}_uv", value * 1e6)
     scaled = {"rin_ohm": 1, "rfb_a_ohm": 1, "rfb_b_ohm": 1, "rk_half_ohm": 1, "cint_pf": 1e12,
               "cu_pf": 1e12, "a0_db": 1, "gbw_mhz": 1e-6, "pm_deg": 1, "excess_ns": 1, "tdead_rise_ns": 1,
               "tdead_fall_ns": 1, "ron_p_ohm": 1, "ron_n_ohm": 1, "diode_p_v": 1, "diode_p_ohm": 1,

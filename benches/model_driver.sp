@@ -1,9 +1,9 @@
-model_driver: whole driver idle at the typical code, for the model's switching frequency
+model_driver: whole driver idle at the calibrated code, for the model's switching frequency
 .include @header@
 .include @netlist@
 .include @root@/cells/polarity.spice
 .include @root@/cells/driver.spice
-.include @root@/benches/typical_code.inc
+.param code=@code@
 
 * supplies and bias, ramped from zero
 Vvdd vdd 0 pwl(0 0 10u {vdd})
@@ -12,7 +12,7 @@ Vvcm vcm 0 pwl(0 0 10u {vdd/2})
 Ibias vdd ibias pwl(0 0 10u 10u)
 Cbias ibias 0 2p
 
-* bank at the typical code, HOLD low
+* bank at the code the model bench found by the calibration rule, HOLD low
 Vc3 code3 0 pwl(0 0 10u {vddd*floor(code/8)})
 Vc2 code2 0 pwl(0 0 10u {vddd*(floor(code/4)-2*floor(code/8))})
 Vc1 code1 0 pwl(0 0 10u {vddd*(floor(code/2)-2*floor(code/4))})
