@@ -16,9 +16,10 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d
 DECKS = ("integrator_ac", "integrator_noise", "passives", "leg", "core")
 
 # whole-driver transient: the loop starts about 25 us in and is within 0.1 % of its settled fsw from
-# about 95 us; a 20 ns step cap read 0.03 % from 5 ns at tt
+# about 95 us; a 20 ns step cap read 0.03 % from 5 ns at tt, but at slow_cold and code 3 it stopped
+# with 'timestep too small' on a clamp diode at 84 us, where 10 ns ran through
 TSTOP = "140u"
-TSTEP = "20n"
+TSTEP = "10n"
 AFTER = 95e-6
 
 

@@ -6,7 +6,8 @@ whole-driver runs (R12 to R20), each time by reading the requirements, the plan 
 figures and working concrete cases by hand. The first landing was then read against the revised
 plan and measured again, which gave the repairs V1 to V13. Case S1 came from a second reading of the
 plan. The drawn core was then measured again (W1 to W8) and the revised plan read once more (R21 to
-R25). Every finding below held for the plan as it then stood. The table gives the failing case,
+R25). After every row of the specification stood, the landing was measured a fourth time (Y1 to
+Y6) and the revised plan read again (R26 to R31). Every finding below held for the plan as it then stood. The table gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it.
 
 Severity is high where a binding row fails or the part can misbehave in use, medium where a row is
@@ -161,7 +162,8 @@ clean-clone run of commit 8a1614b.
      - Keeping a bit while the count is at most 256 ends at the largest code at or above 300 kHz,
        so slow corners' steep steps trim to 321 to 327 kHz.
      - high
-     - A bit is kept while the count is at most 266 cycles (the middle of a code step).
+     - A bit is kept while the count is at most 266 cycles. That was meant as the middle of a
+       code step but sat at its bottom for the built bank's smaller steps, and Y1 replaced it.
      - Icarus testbench; cal at every corner (fsw_idle row).
    * - R17
      - A fixed skip cannot both settle and fit in 150 us at slow_hot.
@@ -423,3 +425,111 @@ clean-clone run of commit 8a1614b.
        on 8 cores (76.7 min and 545 CPU-minutes on 2026-12-23); an mc sample took 6 to 7 min with
        eight runs side by side. The run of commit 85287ac took 56.7 min and 389 CPU-minutes for
        the same simulations.
+   * - Y1
+     - LIMIT = 266 keeps the largest code at or above 288.7 kHz, so with the built steps of 1.016
+       to 1.032 every trim lands 0.6 to 3.8 % below 300 kHz and none above (CI of 8a1614b:
+       290.83 to 295.03 kHz, slow_hot at code 0).
+     - medium
+     - LIMIT = 260 cycles (295.4 kHz), chosen from the testbench's sweep, where 258 and 259
+       trimmed 306.4 kHz after a wrong drop under overshoot and 261 trimmed 293.3 kHz. Bank units
+       of 62 um (C0 128 pF) put the corners' span of 1.78 in the middle of the bank.
+     - fsw_trim, the project's row of 294 to 306 kHz at every corner: codes 7, 3, 1 and 14 at
+       297.64, 303.03, 298.58 and 298.51 kHz at tt, slow_cold, slow_hot and fast_cold (signoff
+       sim cal, 2026-12-24). The crossings (make crossings): codes 3, 13, 11 and 3 at 296.34,
+       295.23, 300.73 and 298.56 kHz at slow_cold_high, fast_hot_low, slow_hot_bcs and
+       fast_cold_wcs. IBIAS (make cal-ibias): at slow_hot 9 and 12 uA end at codes 0 and 3 and
+       299.57 and 295.42 kHz, at fast_cold at codes 12 and 15 and 298.99 and 310.45 kHz, inside
+       284 to 314 kHz.
+   * - Y2
+     - With the code applied a quarter period late and no overshoot, bit 2 is kept on one count
+       of 132 cycles that ran partly at the old code, against a settled 268.1.
+     - medium
+     - A state in which the trial code goes out. The trial's first count starts at the next
+       rising edge after it, so no count runs at two codes, for one period more a trial.
+     - Icarus testbench (faults: count started when the code goes out, 3449 failures).
+       cal_time_early at slow_hot: 124.16 us after a release at 5 us (signoff sim cal,
+       2026-12-24), against 131.14 us in the CI of 8a1614b. cal_time_margin: 103.23 to 113.28 us.
+   * - Y3
+     - The logic testbench cannot see a wrong trim: its loop model switched Cfb at the next half
+       period, it compared codes against its own copy of 266, and 4 of 16 one-line RTL faults
+       passed.
+     - medium
+     - The loop model switches Cfb with the code and carries the start-up excess across a change.
+       Sweeps of f0 from 236 to 380 kHz in 0.5 kHz steps, settled, with a decaying overshoot and
+       with a late start, judge the trimmed fsw against 276 to 324 and 294 to 306 kHz and the time
+       against its limit. Cases beyond the bank's reach and 16 start-up cases are listed misses.
+     - logic bench: the trim lands inside 294 to 306 kHz for f0 of 249.5 to 361.0 kHz in each
+       sweep and inside 276 to 324 kHz for all 289. The faults '<' for '<=' in the two keep rules,
+       REACH_Q = 0, the edge from the first synchroniser stage and LIMIT off by 2 or 3 cycles
+       fail 38 to 424 checks each (scratch copies, 2026-12-24).
+   * - Y4
+     - A reset after DONE runs the live loop with the inputs connected at code 15 until the search
+       starts.
+     - medium
+     - Reset holds HOLD high as well as CODE = 15, and the level shifter's HOLD_H presets high
+       with the bank's CODE_H. The unmute ramp belongs to the shutdown mode, not built yet.
+     - The reset test checks HOLD = 1 in reset and at once after DONE. make cal-reset (a 2 us
+       reset at 150 us, tt, 2026-12-24): code 7 before and after, DONE 54.14 us after the second
+       release, 297.64 kHz and locked.
+   * - Y5
+     - The lock margin was bought with the audio: c = 2.3, NG 6.4, noise 46.6 to 62.2 uV and THD
+       0.0106 and 0.0139 % at slow_cold and slow_hot against the stretch rows.
+     - medium
+     - Open. A comparator with plain diode loads in five gain stages reads 0.087 ns sigma over 29
+       of the 30 samples at slow_cold on the schematic, against 0.446 ns, but ngspice stops on it
+       with 'timestep too small' at node ib in 3 to 11 of 30 samples at fast_cold, and it is not
+       drawn. It was not adopted, so c stays 2.3 and the stretch rows stay unmet.
+     - comparator_delay --schematic, 30 samples at slow_cold (signoff sim, 2026-12-24); design
+       notes. mc at slow_cold with code 7: worst phase 1.94 % (sample 25), offset at most
+       13.84 mV (signoff sim mc --samples 30, 2026-12-24).
+   * - Y6
+     - Six one-line faults in the model pass every test, a 40 ns step silently reads 6.53 % THD,
+       --tone 3000 ends in a traceback, the THD curve steps 20 to 240 times where dead-time
+       distortion switches on, and THD is taken at code 6.
+     - medium
+     - Known-answer tests for the A-weighting, the five noise gains, the white-noise total, the
+       loop with its pole against the exact square-wave period (292.03 kHz), a leg with a fixed
+       current and the signal gain. The sample rate is derived from the step, bad arguments give
+       one error line, the node in dead time slews with the load current and clamps a diode drop
+       beyond the rail, and the model finds the code with the logic's rule and LIMIT.
+     - tests/test_model.py: each of nine one-line faults fails at least one test (scratch copies,
+       2026-12-24). doc/thd_level.png from make model-sweep. The model bench's THD and noise at
+       the calibrated code (README).
+   * - R26
+     - Disabled at 85 C, each Schottky clamp to VDD leaks about 197 uA.
+     - high
+     - Not built yet: the shutdown mode chooses the clamps again against its supply current and
+       the one-diode-drop budget.
+     - None yet.
+   * - R27
+     - A comparator delay set by passives moves td by +7.9 and -8.3 % and needs a Cfb span of
+       2.08 against 1.94.
+     - medium
+     - The delay stays set by bias current, in the drawn comparator and in the candidate of Y5.
+     - comparator_delay at four corners (the candidate: 25.61, 21.42 and 22.88 ns at tt,
+       slow_cold and slow_hot against 25.58, 21.57 and 22.90); the trim at codes 1 to 14 (Y1).
+   * - R28
+     - Relaxing c alone cannot reach 30 uV at 85 C: 62.2 uV is 50.4 uV of resistors and 36.5 uV
+       of integrator; c = 1 gives 41.8 uV and c = 0.5 33.7 uV.
+     - low (stretch)
+     - Not worked yet: c waits for the comparator of Y5. The noise stretch row stays printed
+       unmet with this arithmetic on the pending list.
+     - The model bench's noise split by source at every corner (README).
+   * - R29
+     - One bank cannot serve a stereo pair's two targets.
+     - medium
+     - Not built yet: a C0 a channel when the stereo pair is built.
+     - None yet.
+   * - R30
+     - CI's wall time varies by a third between runs of the same simulations.
+     - low
+     - The README counts the iterations of one mc sample at slow_cold and the CPU-minutes of each
+       configuration, which make test now measures with GNU time.
+     - mc at slow_cold, code 7: 240,401 to 264,133 iterations a sample (signoff sim mc
+       --samples 30, 2026-12-24); CPU-minutes in the README from the CI run.
+   * - R31
+     - One threshold centres one code, and a pair of counts that includes the changed-code count
+       reads 2 to 3 cycles low.
+     - medium
+     - As Y1 and Y2.
+     - As Y1 and Y2.

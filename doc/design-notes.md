@@ -458,3 +458,69 @@ its edge times back.
 - With the clamps and the per-finger leg the runs at tt for 0.75 complete (92.9 %), where the first
   run stopped with 'timestep too small' on outp. At 0.9 at tt and at 0.75 and 0.9 at slow_hot the
   loop still stops switching, as before.
+
+## Centred trim (tb/cal_ctrl_tb.sv, rtl/cal_ctrl.sv, cal; signoff sim, 2026-12-24)
+- Every trim landed 0.6 to 3.8 % below 300 kHz (CI: 290.83 to 295.03 kHz) and slow_hot sat at code
+  0. Cause: the threshold of 266 cycles (288.7 kHz) was set for the first bank's steps of 1.079,
+  where the built bank steps fsw by 1.031 (code 0 to 1) down to 1.016 (14 to 15), so the rule kept
+  the largest code at or above 288.7 kHz. Fix: a threshold of 260 cycles (295.4 kHz). A bit is kept
+  on four periods under 261 cycles and dropped on four over 260. In the testbench's sweep of f0 from
+  236 to 380 kHz the trim lands in 294.39 to 302.41 kHz on settled counts (mean 298.01 kHz) and in
+  294.93 to 305.52 kHz with a decaying overshoot or a late start. 258 and 259 cycles trimmed
+  306.4 kHz after a wrong drop under overshoot, and 261 cycles trimmed 293.3 kHz.
+- The testbench passed with REACH_Q = 0. Cause: its loop model switched Cfb at the next half period
+  and wiped the start-up tail at the first code change, so no count fell through a trial. Fix: Cfb
+  switches with the code and the excess is carried across the change. REACH_Q = 0 now gives 109
+  failures, '<' for '<=' in the two keep rules 38 and 55, the edge from the first synchroniser
+  stage 424, and LIMIT off by 2 or 3 cycles 40 to 197.
+- A count in which the trial code went out decided a bit. It ran a quarter period at the old code,
+  so it read 2 to 3 cycles low when the trial added units. Fix: a state in which the code goes out,
+  after which the trial's first count starts at the next rising edge, one period more a trial. The
+  slowest search in the testbench went from 28 to 32 periods. On transistors calibration got no
+  slower, since fewer counts are needed near the new threshold: slow_hot 109.16 us after a release
+  at 20 us against 116.14 us (CI), 124.16 us after a release at 5 us against 131.14 us.
+- A fourth state made Yosys encode the states one-hot, 56 flip-flops, which would bring back the
+  clock root's fanout violation. Fix: the pending code is worked out from code != trial, 55
+  flip-flops again.
+- 16 cases of the testbench's start-up sweep fail (9 end 136.3 to 141.4 us after release against
+  the project's 135 us, 7 drop a bit on a count still in its tail but trim inside 294 to 306 kHz).
+  They stay in as listed misses, printed by the testbench.
+- The bank with 64.5 um units could not centre the corners at the new threshold: the corners need
+  Cfb over a span of 1.78 (slow_hot to fast_cold) against the bank's 31/16, and slow_hot's ideal
+  Cfb lay below code 0. Fix: 62 um units (C0 128 pF). cal then chose codes 7, 3, 1 and 14 at tt,
+  slow_cold, slow_hot and fast_cold (297.64, 303.03, 298.58 and 298.51 kHz).
+- An idle fsw read 2.4 % above the mismatch bench's at slow_cold (cal with the old threshold,
+  295.35 kHz at the end of the run against 288.32 kHz from mc at code 5). Cause: a misreading, not
+  a circuit effect. The search had dropped bit 0 on its last count and ended at code 4, and
+  mc at code 5 scaled to code 4 gives 295.4 kHz. The counts under HOLD and the idle fsw after DONE
+  agree within the counts' settling (fast_cold, code 15: 134, 133, 131 cycles against 262 for the
+  idle 293.54 kHz).
+- A reset after DONE ran the live loop at code 15 with the inputs connected until the search
+  started. Fix: the logic's reset holds HOLD high, and the level shifter's HOLD_H up-shifter is no
+  longer a swapped pair with an inverter after it, so HOLD_H presets high with the bank's
+  CODE_H during the supply ramp.
+
+## Comparator delay spread, first topology change (comparator_delay on the schematic; signoff sim, 2026-12-24)
+- The averaged delay (rise and fall averaged) of the drawn comparator spreads by 0.446 ns sigma over
+  the 30 fixed samples at slow_cold (mean 21.69 ns; the earlier 0.39 ns was over 20 samples).
+  Cause: the cross-coupled loads hold each gain stage's positive feedback near unity, so its gain
+  and the time O1 takes to integrate it are steep in the loads' mismatch.
+- Candidate, not adopted: five pmos pairs (5u/0.5u on 10 uA tails) into plain diode loads
+  (0.5u/2u, strong inversion), about 3 a stage with no positive feedback, nmos copies of the last
+  diodes into a 1u/1u pmos mirror onto O1, and the current-starved stage with its 5 uA sources
+  steered to the far rail between edges rather than switched off. On the schematic: 0.087 ns sigma
+  over 29 of the 30 samples, mean 21.44 ns at slow_cold, 25.61, 22.88 ns at tt and slow_hot
+  against 25.58 and 22.90, 75.4 uA at tt, and a slope dependence of about slope^-0.055
+  (26.75, 25.61, 24.77 ns at 0.1, 0.2 and 0.4 V/us, tt).
+- It is not adopted because ngspice stops on it with 'timestep too small' at node ib, within about
+  100 ns of an input crossing: the fast_cold nominal run and sample 8 at slow_cold, and 3 to 11 of
+  30 samples at fast_cold over six variants. The old current-starved stage behind the new gain
+  stages still stopped 3 of 30, so the gain stages take part. A capacitor of 0.2 or 1 pF on IB,
+  other tail sizes, a bleed on O3 and keepers moved the stop to other samples without removing it.
+  The old comparator ran 60 of 60 at fast_cold and tt.
+- Two failures of the candidate's first cuts, both mended in it: a five-transistor output stage
+  after plain diode loads stuck mid-rail at fast_cold (164 uA), since the off diode node falls to
+  0 V and the pair's common source with it; and large current sources left to collapse in triode
+  shared their channel charge onto O3, so the fall took 6.2 ns against 11.5 ns for the rise at tt.
+- The core's layout still draws the old comparator, so the candidate was never drawn or extracted,
+  and the coupling was not eased: c stays 2.3 until the spread is cut on the drawn core.
