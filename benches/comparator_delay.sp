@@ -27,7 +27,9 @@ CGP gp 0 16p
 CGN gn 0 5.5p
 .control
 save v(vint) v(vcm) v(cmp) i(vdd) i(vtri)
-tran 10n $&tstop
+* a 2 ns step cap: longer steps across an input crossing ran into a NaN in 3 to 11 of 30
+* samples at fast_cold, which ngspice reports as 'timestep too small' at ib
+tran 10n $&tstop 0 2n
 let half = vdd/2
 let vdiff = v(vint) - v(vcm)
 let sumr = 0

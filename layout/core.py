@@ -51,38 +51,37 @@ COMPARATOR, _, _ = read_cell("cells/comparator.spice")
 LEG_UNIT_FINGERS = {"XMP": 90, "XMN": 65}
 
 # each input pair device is drawn as 1-finger segments in ABBA order
-PAIRS = ["XP1H", "XP1L", "XP2H", "XP2L", "XP3H", "XP3L"]
+STAGES = range(1, 6)
+PAIRS = [name % k for k in STAGES for name in ("XP%dH", "XP%dL")]
 SEGMENTS = {}
 for name in PAIRS:
     kind, net_d, net_g, net_s, w, l, ng = COMPARATOR[name]
     SEGMENTS[name] = (kind, net_d, net_g, net_s, w / ng, l, 1)
 
 # dummies at the ends of the matched groups, sized as their neighbours
-DUMMIES = {
-    "DUMP1": ("p", "S1", "S1", "S1") + SEGMENTS["XP1H"][4:],
-    "DUMP2": ("p", "S2", "S2", "S2") + SEGMENTS["XP2H"][4:],
-    "DUMP3": ("p", "S3", "S3", "S3") + SEGMENTS["XP3H"][4:],
-    "DUMN": ("n", "VSS", "VSS", "VSS") + COMPARATOR["XD1H"][4:],
-}
+DUMMIES = {"DUMP%d" % k: ("p", "S%d" % k, "S%d" % k, "S%d" % k) + SEGMENTS["XP%dH" % k][4:]
+           for k in STAGES}
+DUMMIES["DUMN"] = ("n", "VSS", "VSS", "VSS") + COMPARATOR["XD1H"][4:]
 
 DEVICES = {**DRIVER, **COMPARATOR, **SEGMENTS, **DUMMIES}
 
-# comparator: one row under the gate driver with a channel of its own above it, segments in
+
+def stage(k, extra=()):
+    pair = ["DUMP%d" % k, "XP%dH" % k, "XP%dL" % k, "XP%dL" % k, "XP%dH" % k, "DUMP%d" % k]
+    return [("p", "VDD", ["XT%d" % k]),
+            ("p", "S%d" % k, pair),
+            ("n", "VSS", ["DUMN", "XD%dH" % k, "XD%dL" % k, "DUMN", *extra])]
+
+
+# comparator: one row under the gate driver with a channel of its own above it, stages in
 # signal order; SPINES is the gap where the supply and CMP spines come down to that channel
 COMPARATOR_ROW = [
-    ("p", "VDD", ["XT1"]),
-    ("p", "S1", ["DUMP1", "XP1H", "XP1L", "XP1L", "XP1H", "DUMP1"]),
-    ("n", "VSS", ["DUMN", "XD1H", "XX1L", "XX1H", "XD1L", "DUMN"]),
-    ("p", "S2", ["DUMP2", "XP2H", "XP2L", "XP2L", "XP2H", "DUMP2"]),
-    ("p", "VDD", ["XT2"]),
-    ("n", "VSS", ["DUMN", "XD2H", "XX2L", "XX2H", "XD2L", "DUMN"]),
+    *stage(1), *stage(2), *stage(3),
     "SPINES",
-    ("p", "S3", ["DUMP3", "XP3H", "XP3L", "XP3L", "XP3H", "DUMP3"]),
-    ("p", "VDD", ["XT3"]),
-    ("n", "VSS", ["DUMN", "XD3H", "XX3L", "XX3H", "XD3L", "DUMN", "XOH", "XOL"]),
+    *stage(4), *stage(5, ["XOH", "XOL"]),
     ("p", "VDD", ["XPD", "XPO", "XI1P"]),
-    ("n", "VSS", ["XI1N", "XBN", "XSN", "XI4N", "XI3N", "XCN", "XSWN"]),
-    ("p", "VDD", ["XSWP", "XCP", "XI3P", "XI4P", "XSP", "XMB", "XBP"]),
+    ("n", "VSS", ["XI1N", "XBN", "XSN", "XSTN", "XI4N", "XI3N", "XCN", "XSWN"]),
+    ("p", "VDD", ["XSWP", "XSTP", "XCP", "XI3P", "XI4P", "XSP", "XMB", "XBP"]),
 ]
 COMPARATOR_PINS = ["VINT", "VCM", "IB"]
 
