@@ -10,7 +10,7 @@ X1 vin x vint vo vcm 0 ib1 vdd1 0 integrator
 Vlp vo vint 0                   ; loop break for the double injection
 Vdd1 vdd vdd1 0
 Iib1 ib1 0 5u
-RfbB x vcm 150k
+RfbB x vcm 100k
 Cload vint 0 100f
 Lfb vint x 1e12
 Iinj 0 vint dc 0 ac 0
@@ -18,7 +18,7 @@ Iinj 0 vint dc 0 ac 0
 * open loop at DC: X driven through 1 F, DC bias through 1e12 H
 X2 vcm x2 vint2 vint2 vcm 0 ib2 vdd 0 integrator
 Iib2 ib2 0 5u
-RfbB2 x2 vcm 150k
+RfbB2 x2 vcm 100k
 Cload2 vint2 0 100f
 Lfb2 vint2 x2 1e12
 Cdrv x2 drv 1

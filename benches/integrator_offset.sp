@@ -6,7 +6,7 @@ Vdd vdd 0 pwl(0 0 10u {vdd})
 Ecm vcm 0 vdd 0 0.5
 Iib ib 0 pwl(0 0 10u 5u)
 X1 vcm x vint vint vcm 0 ib vdd 0 integrator
-RfbB x vint 150k
+RfbB x vint 100k
 Cload vint 0 100f
 .control
 save x vint vcm

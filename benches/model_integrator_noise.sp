@@ -8,7 +8,7 @@ Vcm vcm 0 {vdd/2}
 Vnp vcmp vcm dc 0 ac 1
 X1 vcm x vint vint vcmp 0 ib vdd 0 integrator
 Iib ib 0 5u
-RfbB x vcm 150k noisy=0
+RfbB x vcm 100k noisy=0
 Cload vint 0 100f
 Lfb vint x 1e12
 

@@ -1,2 +1,2 @@
 * the code that the cal bench chooses at tt, shared by the mc and eff benches
-.param code=7
+.param code=6

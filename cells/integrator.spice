@@ -11,26 +11,30 @@ XMMN R HOLD_H VCM VSS sg13_hv_nmos w=6u l=0.45u ad={6u*0.34u} as={6u*0.34u} pd={
 XMMP R HOLDB VCM VDD sg13_hv_pmos w=12u l=0.4u ad={12u*0.34u} as={12u*0.34u} pd={2*(12u+0.34u)} ps={2*(12u+0.34u)} ; 0.84 k at slow_cold, under 1 % of Rin
 
 * input network
-XRin R X VSS rppd w=1u l=1432.3u                ; 368 kohm: sets the gain of 2 with the feedback network
-XCint X VINT cap_cmim w=57.7u l=57.7u           ; 5 pF at 1.5 fF/um2: ramp slope at the comparator
+XRin R X VSS rppd w=1u l=525.4u                 ; 135 kohm: sets the gain of 2 with the feedback network
+XCint X VINT cap_cmim w=70.67u l=70.67u         ; 7.5 pF: with the loop's resistors at 1/1.5, the same ramp slope
 
 * bias
 XMB IB IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1   ; diode for 5 uA; long for mirror accuracy and ro
-XM5 TAIL IB VDD VDD sg13_hv_pmos w=4u l=2u m=12 ; tail 60 uA; Vdsat ~0.25 V leaves headroom at 2.7 V
+XM5 TAIL IB VDD VDD sg13_hv_pmos w=4u l=2u m=24 ; tail 120 uA: thermal noise, GBW
 
 * input pair
-XM1 D1 X TAIL TAIL sg13_hv_pmos w=200u l=1u ng=10   ; sigma(dVt) 0.45 mV; gm/Id ~14 for GBW; bulk on source for headroom
-XM2 D2 VCM TAIL TAIL sg13_hv_pmos w=200u l=1u ng=10 ; separate instance: its own mismatch draw
+XM1 D1 X TAIL TAIL sg13_hv_pmos w=450u l=2u ng=18   ; 900 um2: flicker, input noise budget; bulk on source for headroom
+XM2 D2 VCM TAIL TAIL sg13_hv_pmos w=450u l=2u ng=18 ; separate instance: its own mismatch draw
 
 * mirror load
-XM3 D1 D1 VSS VSS sg13_hv_nmos w=14u l=6u       ; low gm3/gm1 for offset and flicker; mirror pole ~60 MHz
-XM4 D2 D1 VSS VSS sg13_hv_nmos w=14u l=6u
+* The mirror pole sits near 4 MHz, under the GBW: above it the loop sees half of gm1, and Cc
+* allows for that.
+XM3 D1 D1 VSS VSS sg13_hv_nmos w=66u l=20u      ; long: low gm3/gm1 for flicker and offset
+XM4 D2 D1 VSS VSS sg13_hv_nmos w=66u l=20u
 
 * second stage
-XM6 VO D2 VSS VSS sg13_hv_nmos w=130u l=1u ng=10 ; gm6 ~1.1 mS at 80 uA: second pole ~3x GBW
-XM7 VO IB VDD VDD sg13_hv_pmos w=4u l=2u m=16   ; 80 uA
+XM6 VO D2 VSS VSS sg13_hv_nmos w=80u l=1u ng=8  ; narrow: less load on D2, headroom for XM4
+XM7 VO IB VDD VDD sg13_hv_pmos w=4u l=2u m=24   ; 120 uA: second pole
 
 * Miller compensation
-XCc D2 NZ cap_cmim w=25.8u l=25.8u              ; 1.0 pF: GBW >= 35 MHz at slow_hot
-XRz NZ VO VSS rppd w=1u l=9u                    ; ~2.4 kohm: LHP zero below p2, +10 deg PM
+* The pair's fT near 45 MHz puts the -180 deg crossing near 170 MHz, so the gain margin is only
+* 8 to 11 dB. A larger Rz lowers it further.
+XCc D2 NZ cap_cmim w=22.8u l=22.8u              ; 0.78 pF: GBW >= 35 MHz at slow_hot
+XRz NZ VO VSS rppd w=1u l=13u                   ; ~3.4 kohm: LHP zero
 .ends integrator

@@ -524,3 +524,58 @@ its edge times back.
   shared their channel charge onto O3, so the fall took 6.2 ns against 11.5 ns for the rise at tt.
 - The core's layout still draws the old comparator, so the candidate was never drawn or extracted,
   and the coupling was not eased: c stays 2.3 until the spread is cut on the drawn core.
+
+## Comparator delay spread, adopted (comparator_delay, cal; signoff sim, 2026-12-24)
+- The candidate above was built again from these notes and ran every one of 30 samples at
+  slow_cold and fast_cold once comparator_delay capped its step at 2 ns, where the NaN behind
+  'timestep too small' at ib had come from long steps across the input crossing.
+- Its averaged delay spread 0.172 ns sigma at slow_cold, over the 0.15 ns aimed at. Cause: the
+  starved stage's 5 uA sources (4u/2u and 2u/2u) and their mirror references, whose current
+  mismatch moves rise and fall delay the same way, so the averaging does not cancel it. Fix: all
+  bias mirrors at l = 4u with four times the area (tails 16u/4u, references and sources 8u/4u
+  and 4u/4u): 0.112 ns on the schematic as first built.
+- The rebuilt chain was 3 ns faster than the drawn comparator (22.47 against 25.58 ns at tt),
+  which would have moved every trim. Fix: O3's gate capacitors at 2.5u/2.2u, 25.76 ns at tt.
+  Against the old comparator its delay follows VDD less (22.69, 23.93 and 26.37 ns at slow_cold,
+  slow_hot and fast_cold against 21.57, 22.90 and 27.04), since the gain chain's part no longer
+  grows with the supply. The trim held: cal on the extracted core chose codes 7, 3, 1 and 13 at
+  tt, slow_cold, slow_hot and fast_cold (297.11, 299.51, 296.88 and 300.62 kHz).
+- Drawn as five stage groups (tail, ABBA pair with dummies, diodes with dummies) along the one
+  comparator row; DRC, LVS and the core's sign-off passed on the first drawing. The row is now
+  about twice as long, and the core's bounding box grew from 77,637 to 126,630 um2, mostly empty.
+  Folding the comparator into two rows is left for the next drawing.
+- As drawn (schematic comparator, the pairs in two fingers each): 0.129 ns sigma over the 30
+  samples at slow_cold, mean 22.36 ns (comparator_spread).
+
+## Coupling eased and the noise budget worked (mc, model, integrator benches; signoff sim, 2026-12-24)
+- With the new comparator the coupling was eased from c = 2.3 to c = 1 (Rk/2 50 k, Rin 225 k),
+  which gave mc at slow_cold, 30 samples at code 7: all lock, worst phase 1.06 %, worst offset
+  7.61 mV. The noise stretch row then read as follows, noise attempts being counted against the
+  model bench at each corner (tt, slow_cold, slow_hot and fast_cold, uV, A-weighted .noise
+  estimate):
+
+  | attempt | change | noise | integrator's share at slow_hot |
+  |---|---|---|---|
+  | before | c = 2.3, NG 6.4 | 53.83, 51.07, 62.22, 46.63 | 35.9 |
+  | 1 | c = 1, NG 4.5 (model bench, drawn core) | 36.15, 34.26, 41.79, 31.33 | 25.2 |
+  | 2 | 1 and the integrator at about half its input noise (arithmetic on attempt 1's parameters) | 30.7, 29.4, 35.5, 26.6 | 12.1 |
+  | 3 | 2, c = 0.8 and every loop resistor at 1/1.5 with Cfb and Cint times 1.5 (model bench) | see below | |
+
+  Attempt 1 met the THD stretch at every corner (0.0037, 0.0053, 0.0076 and 0.0024 %), since the
+  weaker coupling raises the loop gain for the differential signal, and left slow_hot 11.8 uV
+  over. R28's arithmetic held: the resistors alone give about 33 uV at slow_hot at c = 1.
+- The integrator's amplifier went from 35.5 to 17.0 nV/rtHz over the A-weighted band at
+  slow_hot (flicker included): a 450u/2u pair of 900 um2 a side on a 120 uA tail, a 66u/20u
+  mirror, 120 uA in the second stage and 0.78 pF of Miller capacitance. It takes 100 uA more a
+  polarity, the phase margin reads 55.1 to 66.8 deg and the GBW 40.0 to 60.9 MHz over the four
+  corners, the gain margin only 8 to 11 dB (the pair's fT near 45 MHz), and its offset sigma fell
+  from 0.545 to 0.255 mV. The pair's gate area set the limit: 500u/2u missed 35 MHz of GBW at
+  slow_hot. With Rin kept, the integrator's total input noise cannot reach 18 nV/rtHz, since
+  Rin's own is 20 to 24 nV/rtHz, so that budget is read as the amplifier's.
+- Scaling every loop resistor by 1/1.5 (RfbA 50 k, RfbB 100 k, Rin 135 k, Rh/2 5 k) with Cfb and
+  Cint times 1.5 keeps every time constant of the loop, so fsw moves only with the integrator's
+  shorter excess delay (1.1 to 1.8 ns against 2.1 to 3.5 ns). The bank unit went from 62 to
+  77.4 um square (C0 200 pF, 1.56 times), 1.5 for the scaling and 4 % for that delay, and the
+  bank switches grew by 1.5 with it. The MIM added over both polarities is about 121,000 um2 in
+  the poles and 5,000 um2 in Cint. c = 0.8 in place of 1 leaves room under 30 uV at slow_hot
+  that c = 1 did not (29.8 uV by arithmetic).
