@@ -125,11 +125,11 @@ def plots():
         for record in transistors:
             if record["corner"] == corner:
                 ax.plot(int(record["code"]), float(record["fsw_khz"]), "o" if record["view"] == "extracted" else "s",
-                        color=colours[corner], mfc="none" if record["run"] == "untrimmed" else colours[corner])
+                        color=colours[corner], mfc="none" if record["run"] == "model" else colours[corner])
     ax.axhspan(276, 324, color="0.92", zorder=0)
     ax.set_xlabel("bank code")
     ax.set_ylabel("idle fsw, kHz")
-    ax.set_title("Idle fsw against code (lines: model; open: code 6, filled: calibrated)", fontsize=8)
+    ax.set_title("Idle fsw against code (lines: model; open: model bench, filled: calibrated)", fontsize=8)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig("doc/fsw_code.png")

@@ -7,7 +7,9 @@ figures and working concrete cases by hand. The first landing was then read agai
 plan and measured again, which gave the repairs V1 to V13. Case S1 came from a second reading of the
 plan. The drawn core was then measured again (W1 to W8) and the revised plan read once more (R21 to
 R25). After every row of the specification stood, the landing was measured a fourth time (Y1 to
-Y6) and the revised plan read again (R26 to R31). Every finding below held for the plan as it then stood. The table gives the failing case,
+Y6) and the revised plan read again (R26 to R31). The rows Y5, R27, R28 and R30 give the runs of
+the landing that rebuilt the comparator and eased the coupling, whose clean-clone CI run is of
+commit 1928a32. Every finding below held for the plan as it then stood. The table gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it.
 
 Severity is high where a binding row fails or the part can misbehave in use, medium where a row is
@@ -440,6 +442,8 @@ clean-clone run of commit 8a1614b.
        fast_cold_wcs. IBIAS (make cal-ibias): at slow_hot 9 and 12 uA end at codes 0 and 3 and
        299.57 and 295.42 kHz, at fast_cold at codes 12 and 15 and 298.99 and 310.45 kHz, inside
        284 to 314 kHz.
+       On the rebuilt comparator and eased coupling (CI of 1928a32): codes 6, 2, 0 and 13 at
+       296.40, 298.58, 296.82 and 299.21 kHz, slow_hot on the bank's end (design notes, R27).
    * - Y2
      - With the code applied a quarter period late and no overshoot, bit 2 is kept on one count
        of 132 cycles that ran partly at the old code, against a settled 268.1.
@@ -475,13 +479,15 @@ clean-clone run of commit 8a1614b.
      - The lock margin was bought with the audio: c = 2.3, NG 6.4, noise 46.6 to 62.2 uV and THD
        0.0106 and 0.0139 % at slow_cold and slow_hot against the stretch rows.
      - medium
-     - Open. A comparator with plain diode loads in five gain stages reads 0.087 ns sigma over 29
-       of the 30 samples at slow_cold on the schematic, against 0.446 ns, but ngspice stops on it
-       with 'timestep too small' at node ib in 3 to 11 of 30 samples at fast_cold, and it is not
-       drawn. It was not adopted, so c stays 2.3 and the stretch rows stay unmet.
-     - comparator_delay --schematic, 30 samples at slow_cold (signoff sim, 2026-12-24); design
-       notes. mc at slow_cold with code 7: worst phase 1.94 % (sample 25), offset at most
-       13.84 mV (signoff sim mc --samples 30, 2026-12-24).
+     - A comparator with plain diode loads in five gain stages, its starved stage's sources
+       steered to the far rail between edges and every bias mirror at l = 4u, drawn in the core
+       (DRC, LVS and extraction clean). Its averaged delay spreads 0.129 ns sigma, against
+       0.446 ns. comparator_delay caps its step at 2 ns, which cured the NaN stops. The coupling
+       then eased to c = 0.8 with every loop resistor at 1/1.5 and Cfb and Cint times 1.5
+       (NG 4.2), and the integrator's amplifier noise halved (R28).
+     - comparator_spread, the project's row (0.15 ns sigma, 30 samples at slow_cold): 0.129 ns
+       (signoff sim comparator_delay --samples 30, 2026-12-24). mc_phase, offset, thd_stretch
+       and noise in the CI run named in the README. Design notes: the noise attempts.
    * - Y6
      - Six one-line faults in the model pass every test, a 40 ns step silently reads 6.53 % THD,
        --tone 3000 ends in a traceback, the THD curve steps 20 to 240 times where dead-time
@@ -505,16 +511,22 @@ clean-clone run of commit 8a1614b.
      - A comparator delay set by passives moves td by +7.9 and -8.3 % and needs a Cfb span of
        2.08 against 1.94.
      - medium
-     - The delay stays set by bias current, in the drawn comparator and in the candidate of Y5.
-     - comparator_delay at four corners (the candidate: 25.61, 21.42 and 22.88 ns at tt,
-       slow_cold and slow_hot against 25.58, 21.57 and 22.90); the trim at codes 1 to 14 (Y1).
+     - The delay stays set by bias current in the new comparator. It follows VDD less than the
+       first one did, so the corners need a span of 1.84, and slow_hot trims at code 0, the
+       bank's end, 2.8 kHz above the trim row's 294 kHz (design notes).
+     - comparator_delay at four corners on the schematic: 25.76, 22.69, 23.93 and 26.37 ns at
+       tt, slow_cold, slow_hot and fast_cold against 25.58, 21.57, 22.90 and 27.04 (signoff sim,
+       2026-12-24). fsw_trim at every corner in CI.
    * - R28
      - Relaxing c alone cannot reach 30 uV at 85 C: 62.2 uV is 50.4 uV of resistors and 36.5 uV
        of integrator; c = 1 gives 41.8 uV and c = 0.5 33.7 uV.
      - low (stretch)
-     - Not worked yet: c waits for the comparator of Y5. The noise stretch row stays printed
-       unmet with this arithmetic on the pending list.
-     - The model bench's noise split by source at every corner (README).
+     - Three recorded attempts: c = 1 alone (41.79 uV at slow_hot), the integrator's amplifier
+       at 17.0 nV/rtHz in place of 35.5 (a 900 um2 pair side, 100 uA more a polarity), then
+       c = 0.8 with the loop resistors at 1/1.5 and Cfb and Cint times 1.5 (about 126,000 um2
+       more MIM over both polarities). The idle current rose to 0.83 mA at tt.
+     - The model bench at each corner: 23.69, 22.58, 27.34 and 20.55 uV at tt, slow_cold,
+       slow_hot and fast_cold (signoff sim model, 2026-12-24), and the noise row in CI.
    * - R29
      - One bank cannot serve a stereo pair's two targets.
      - medium
@@ -524,9 +536,10 @@ clean-clone run of commit 8a1614b.
      - CI's wall time varies by a third between runs of the same simulations.
      - low
      - The README counts the iterations of one mc sample at slow_cold and the CPU-minutes of each
-       configuration, which make test now measures with GNU time.
-     - mc at slow_cold, code 7: 240,401 to 264,133 iterations a sample (signoff sim mc
-       --samples 30, 2026-12-24); CPU-minutes in the README from the CI run.
+       configuration, which make test measures with GNU time.
+     - CI of 1928a32: an mc sample at slow_cold, code 6, takes 228,028 to 251,002 iterations;
+       backphasedriver 424.0 and core 4.5 CPU-minutes, 62.9 min of wall time, against 271
+       CPU-minutes for c20ca05, so the 10 % aim is missed (run_budget, pending).
    * - R31
      - One threshold centres one code, and a pair of counts that includes the changed-code count
        reads 2 to 3 cycles low.

@@ -538,8 +538,9 @@ its edge times back.
   which would have moved every trim. Fix: O3's gate capacitors at 2.5u/2.2u, 25.76 ns at tt.
   Against the old comparator its delay follows VDD less (22.69, 23.93 and 26.37 ns at slow_cold,
   slow_hot and fast_cold against 21.57, 22.90 and 27.04), since the gain chain's part no longer
-  grows with the supply. The trim held: cal on the extracted core chose codes 7, 3, 1 and 13 at
-  tt, slow_cold, slow_hot and fast_cold (297.11, 299.51, 296.88 and 300.62 kHz).
+  grows with the supply. cal on the extracted core chose codes 6, 2, 0 and 13 at tt, slow_cold,
+  slow_hot and fast_cold (297.11, 299.51, 296.88 and 300.62 kHz), one code lower at three
+  corners, so the typical code went from 7 to 6.
 - Drawn as five stage groups (tail, ABBA pair with dummies, diodes with dummies) along the one
   comparator row; DRC, LVS and the core's sign-off passed on the first drawing. The row is now
   about twice as long, and the core's bounding box grew from 77,637 to 126,630 um2, mostly empty.
@@ -559,7 +560,7 @@ its edge times back.
   | before | c = 2.3, NG 6.4 | 53.83, 51.07, 62.22, 46.63 | 35.9 |
   | 1 | c = 1, NG 4.5 (model bench, drawn core) | 36.15, 34.26, 41.79, 31.33 | 25.2 |
   | 2 | 1 and the integrator at about half its input noise (arithmetic on attempt 1's parameters) | 30.7, 29.4, 35.5, 26.6 | 12.1 |
-  | 3 | 2, c = 0.8 and every loop resistor at 1/1.5 with Cfb and Cint times 1.5 (model bench) | see below | |
+  | 3 | 2, c = 0.8 and every loop resistor at 1/1.5 with Cfb and Cint times 1.5 (model bench) | 23.69, 22.58, 27.34, 20.55 | 11.2 |
 
   Attempt 1 met the THD stretch at every corner (0.0037, 0.0053, 0.0076 and 0.0024 %), since the
   weaker coupling raises the loop gain for the differential signal, and left slow_hot 11.8 uV
@@ -579,3 +580,19 @@ its edge times back.
   bank switches grew by 1.5 with it. The MIM added over both polarities is about 121,000 um2 in
   the poles and 5,000 um2 in Cint. c = 0.8 in place of 1 leaves room under 30 uV at slow_hot
   that c = 1 did not (29.8 uV by arithmetic).
+- Attempt 3 met the noise stretch at every corner, with THD at 0.0031, 0.0045, 0.0065 and
+  0.0020 % (model bench at each corner on the final circuits, scratch run before CI). The lock
+  range fell to 1.25 to 2.02 % of fsw. mc at slow_cold at code 7 read a worst phase of 1.12 %
+  over the first 8 samples before it was stopped for CI.
+- The integrator adds 0.2 mA to the idle current (0.829 mA at tt in cal).
+- With the final circuits cal chose codes 6, 2, 0 and 13 at tt, slow_cold, slow_hot and fast_cold
+  (296.40, 298.58, 296.82 and 299.21 kHz, 110.26, 130.73, 112.86 and 97.76 us after a release at
+  20 us, 127.86 us at slow_hot after a release at 5 us). slow_hot sits on the bank's end. Cause:
+  the new comparator's delay follows VDD less than the old one's, so the corners now need Cfb
+  over a span of 1.84 (16.15 units at slow_hot to 29.75 at fast_cold at the 295.4 kHz threshold),
+  and codes 1 to 14 would need slow_hot's unit below 0.950 and fast_cold's above 0.960 of today's.
+  No unit does both. The unit was left at 77.4 um, where slow_hot trims 2.8 kHz above the 294 kHz
+  of the project's trim row and fast_cold has two codes in hand. Bringing both ends back inside
+  the bank needs a comparator delay that follows VDD as the first one did; that was not tried.
+- slow_cold spent one more count on its last trial than before (130.73 us against 115.20 us with
+  the first comparator), with counts of 131, 130 and 129 at code 2 sitting on the keep threshold.
