@@ -77,7 +77,15 @@ Before this landing the same seeds gave up to 1.94 % and 13.83 mV at c = 2.3.
 | 10 | 271.05 | 1.26 | 0.88 | 20 | 268.73 | 0.80 | 1.30 | 30 | 270.16 | 0.58 | 0.73 |
 
 The crossings (tests/crossings.toml, outside CI; `signoff sim tests/crossings.toml cal` at each):
-@CROSSINGS@
+calibration holds the trimmed fsw inside the 294 to 306 kHz of the fsw_trim row at every one
+(signoff sim, 2026-12-24, on the circuits of the CI run).
+
+| Crossing | code chosen | cal time, us | trimmed fsw, kHz | idle, mA | vmax cal, V |
+|---|---|---|---|---|---|
+| slow_cold_high (ss, 3.6 V, -20 C, wcs passives) | 2 | 123.96 | 296.76 | 0.802 | 3.79 |
+| fast_hot_low (ff, 2.7 V, 85 C, bcs passives) | 10 | 113.12 | 300.56 | 0.820 | 2.84 |
+| slow_hot_bcs (ss, 2.7 V, 85 C, bcs passives) | 9 | 114.01 | 299.86 | 0.811 | 2.83 |
+| fast_cold_wcs (ff, 3.6 V, -20 C, wcs passives) | 2 | 121.61 | 302.11 | 0.813 | 3.81 |
 
 The anti-phase start, calibration against IBIAS and the second reset were run on the previous
 landing's circuits (the first comparator, c = 2.3), not on these: the antiphase bench locked at
