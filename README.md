@@ -87,10 +87,18 @@ calibration holds the trimmed fsw inside the 294 to 306 kHz of the fsw_trim row 
 | slow_hot_bcs (ss, 2.7 V, 85 C, bcs passives) | 9 | 114.01 | 299.86 | 0.811 | 2.83 |
 | fast_cold_wcs (ff, 3.6 V, -20 C, wcs passives) | 2 | 121.61 | 302.11 | 0.813 | 3.81 |
 
-The anti-phase start, calibration against IBIAS and the second reset were run on the previous
-landing's circuits (the first comparator, c = 2.3), not on these: the antiphase bench locked at
-every corner, the aimed 284 to 314 kHz held for IBIAS from 9 to 12 uA at slow_hot and fast_cold,
-and a second reset after DONE chose the same code again (doc/design_review.rst, W5 and Y4).
+The anti-phase start (antiphase: a 300 kHz drive in anti-phase from 12 to 45 us, then idle,
+judged on edges after 140 us of a 200 us run; `signoff sim ... antiphase` at each corner,
+2026-12-24) locks at every corner with the eased coupling: phase 0.250, 0.326, 0.286 and 0.218 %
+and gap at most 0.0005 % at tt, slow_cold, slow_hot and fast_cold, at 296.62, 270.25, 254.47 and
+344.68 kHz. A second reset of 2 us at 150 us (`make cal-reset`, tt) ends at code 6 again,
+59.77 us after the second release, at 296.40 kHz and locked.
+
+Calibration against the bias current (`signoff sim signoff/backphasedriver.toml cal --corner
+slow_hot,fast_cold --at ibias_scale=0.9,1.2`, outside CI, 2026-12-24): at slow_hot 9 and 12 uA end
+at codes 0 and 1 and 288.99 and 301.53 kHz, at fast_cold at codes 11 and 15 and 300.95 and
+304.57 kHz. The aimed 284 to 314 kHz holds from 9 to 12 uA, with slow_hot on the bank's end
+below 10 uA.
 
 The model of errors and noise (model bench in CI at each corner): the block benches at the corner
 (schematic integrator and passives, extracted core, schematic leg), the model at the code that the

@@ -40,11 +40,18 @@ at each output, supplies ramped from zero in 10 us and RST_N released at 20 us. 
 | slow_hot | ss | 2.7 V | 85 C | worst-case speed |
 | fast_cold | ff | 3.6 V | -20 C | best-case speed |
 
-The comparator's delay follows its bias current, so IBIAS moves the untrimmed frequency. On the
-previous circuits (the first comparator and c = 2.3, cal_ibias bench, signoff sim 2026-12-24)
-calibration held the trimmed frequency within 284 to 314 kHz for IBIAS from 9 to 12 uA at
-slow_hot and fast_cold. It has not been run again on the circuits described here, where slow_hot
-calibrates at code 0, the bank's end, at 10 uA.
+The comparator's delay follows its bias current, so IBIAS moves the untrimmed frequency. Calibration
+holds the trimmed frequency within 284 to 314 kHz for IBIAS from 9 to 12 uA. At slow_hot the bank
+is at its end (code 0) from 10 uA down, so a lower IBIAS lowers the trimmed frequency there.
+
+| IBIAS | slow_hot: code, fsw | fast_cold: code, fsw |
+|---|---|---|
+| 9 uA | 0, 288.99 kHz | 11, 300.95 kHz |
+| 10 uA | 0, 296.82 kHz | 13, 299.21 kHz |
+| 12 uA | 1, 301.53 kHz | 15, 304.57 kHz |
+
+The 10 uA row is from the CI run, the others from cal runs with IBIAS scaled (signoff sim,
+2026-12-24).
 
 RST_N may be released as early as halfway up the supply ramp, since the search waits for the
 loop's first edges. With RST_N released at 5 us, calibration ends 127.86 us after the release at
