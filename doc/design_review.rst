@@ -362,6 +362,9 @@ clean-clone run of commit 8a1614b.
        and 291.10 kHz; at fast_cold at codes 9, 11 and 15 and 292.61, 292.50 and 298.14 kHz. The
        aimed 284 to 314 kHz holds from 9 to 12 uA, and 8 uA at slow_hot stays inside the 276 kHz
        limit at the bank's end.
+       On the circuits of 1928a32 (signoff sim cal --at ibias_scale=0.9,1.2, 2026-12-24): slow_hot
+       at codes 0 and 1 and 288.99 and 301.53 kHz, fast_cold at codes 11 and 15 and 300.95 and
+       304.57 kHz; 8 uA was not run.
    * - W6
      - cells/integrator.spice holds a 0 V source in its output path as the AC bench's probe.
      - low
@@ -475,6 +478,8 @@ clean-clone run of commit 8a1614b.
      - The reset test checks HOLD = 1 in reset and at once after DONE. make cal-reset (a 2 us
        reset at 150 us, tt, 2026-12-24): code 7 before and after, DONE 54.14 us after the second
        release, 297.64 kHz and locked.
+       On the circuits of 1928a32: code 6 before and after, DONE 59.77 us after the second
+       release, 296.40 kHz and locked (make cal-reset, 2026-12-24).
    * - Y5
      - The lock margin was bought with the audio: c = 2.3, NG 6.4, noise 46.6 to 62.2 uV and THD
        0.0106 and 0.0139 % at slow_cold and slow_hot against the stretch rows.
