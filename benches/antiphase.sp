@@ -1,4 +1,5 @@
 antiphase: whole driver at the typical code, started in anti-phase, then idle
+.param t_ramp=10u
 .param vdd=2.7 vddd=1.08
 .include harness.inc
 .include fixed_code.inc

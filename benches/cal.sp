@@ -1,8 +1,10 @@
 cal: the whole driver calibrated by cal_ctrl (d_cosim), idle after done
+.param t_ramp=10u
 .param vdd=3.3 vddd=1.2
 .param t_release=20u
 .param t_reset2=1
-.param tstop={t_reset2 < 1 ? t_reset2 + 212u : 260u}
+* the run ends 240 us after the release (260 us for the usual release at 20 us, or earlier)
+.param tstop={t_reset2 < 1 ? t_reset2 + 212u : (t_release > 20u ? t_release + 240u : 260u)}
 .param ibias_scale=1
 .csparam vddd={vddd}
 .csparam tstop={tstop}
@@ -12,7 +14,7 @@ Vinp inp vcm 0
 Vinn inn vcm 0
 
 * IBIAS is 10 uA x ibias_scale, the harness's source and this one together
-Ibias_trim vdd ibias pwl(0 0 10u {10u*(ibias_scale-1)})
+Ibias_trim vdd ibias pwl(0 0 {t_ramp} {10u*(ibias_scale-1)})
 
 * reset released at t_release; a second reset of 2 us at t_reset2, past the run unless set
 Vrst rst_n 0 PWL(0 0 {t_release} 0 {t_release + 10n} {vddd}

@@ -1,4 +1,5 @@
 cal_tone: calibration with a -6 dBFS 1 kHz tone at the input, at its peak at reset release
+.param t_ramp=10u
 .param vdd=3.3 vddd=1.2
 .param tstop=175u
 .param t_release=20u

@@ -1,4 +1,5 @@
 eff: whole driver at the typical code, static input for a modulation index of 0.5
+.param t_ramp=10u
 .param vdd=2.7 vddd=1.08 index=0.5
 .include harness.inc
 .include fixed_code.inc

@@ -1,4 +1,5 @@
 mc: whole driver at the typical code, idle, one mismatch sample
+.param t_ramp=10u
 .param vdd=2.7 vddd=1.08
 .include harness.inc
 .include fixed_code.inc

@@ -39,4 +39,13 @@ XS0 B0 CODE_H0 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
 XS1 B1 CODE_H1 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2
 XS2 B2 CODE_H2 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
 XS3 B3 CODE_H3 VSS VSS sg13_hv_nmos w=48u l=0.45u ng=8
+
+* Estimated wire loads, until the pole is drawn: 0.15 fF a um from the drawn core's extraction
+* (VINT 5.36 fF over 34.8 um, VCM 5.75 fF over 38.0 um), an upper value for the top metals. The
+* 31 units stand in a grid about 480 um square at a pitch of 79.4 um.
+CWF F VSS 0.51p          ; 3400 um: six rows of top plates joined by a spine; adds 0.2 to 0.35 % to Cfb
+CWB3 B3 VSS 165f         ; 1100 um: eight bottom plates to their switch
+CWB2 B2 VSS 90f          ; 600 um
+CWB1 B1 VSS 45f          ; 300 um
+CWB0 B0 VSS 23f          ; 150 um
 .ends fb_pole

@@ -37,4 +37,9 @@ XM7 VO IB VDD VDD sg13_hv_pmos w=4u l=2u m=24   ; 120 uA: second pole
 * 8 to 11 dB. A larger Rz lowers it further.
 XCc D2 NZ cap_cmim w=22.8u l=22.8u              ; 0.78 pF: GBW >= 35 MHz at slow_hot
 XRz NZ VO VSS rppd w=1u l=13u                   ; ~3.4 kohm: LHP zero
+
+* Estimated wire loads, until the integrator is drawn: 0.15 fF a um from the drawn core's
+* extraction (VINT 5.36 fF over 34.8 um, VCM 5.75 fF over 38.0 um); the block is about 150 um square.
+CWX X VSS 15f            ; 100 um: Rin and Cint to the input pair's gates
+CWVO VO VSS 9f           ; 60 um: the second stage to Rz and the output pin
 .ends integrator

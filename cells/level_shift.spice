@@ -22,6 +22,8 @@ XUH HOLD HOLDB HOLD_H VDD VSS level_shift_up
 XMDP SB SENSE_H VDDD VDDD sg13_hv_pmos w=2u l=0.4u   ; thick gate takes VDD; w for 1.08 V of drive at slow_cold
 XMDN SB SENSE_H VSS VSS sg13_hv_nmos w=0.6u l=0.45u  ; SENSE_H load a few fF
 XIS SB SENSE VDDD VSS level_shift_inv_lv
+* wire loads: the block is about 60 um across, so its own nets are short; the runs of CODE_H,
+* HOLD_H and SENSE_H to the polarities are estimated in cells/driver.spice
 .ends level_shift
 
 .subckt level_shift_inv_lv A Y VDDD VSS

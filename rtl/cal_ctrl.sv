@@ -8,7 +8,8 @@ module cal_ctrl #(
     // (14 to 15), so the trim lands in 294.3 to 304.5 kHz wherever the bank reaches it. The wider
     // margin is left above, since an overshoot that outlasts a trial can only drop a bit wrongly.
     parameter int LIMIT      = 260,
-    parameter int REACH_Q    = 5,    // the count's remaining fall, in quarters of its last fall
+    parameter int REACH_Q    = 5,    // a count's remaining change, in quarters of its last change
+    parameter int MARGIN     = 2,    // cycles under the threshold that a trial's first count keeps on
     parameter int MAX_FIRST  = 6,    // most counts of the first trial, which also waits out start-up
     parameter int MAX_COUNTS = 4,    // most counts of a later trial
     parameter int CW         = 10,   // a count of 1024 cycles outlasts the watchdog
@@ -54,18 +55,41 @@ module cal_ctrl #(
     logic          kept_last;
     logic [$clog2(WATCHDOG)-1:0] quiet;
 
-    // Counts fall towards their settled value after start-up and after a code change alike, so a
-    // count at or below the threshold keeps the bit at once. A drop waits until the count stays
-    // above the threshold by more than REACH_Q quarters of its last fall, or for the trial's last
-    // count, where the last two counts decide together.
+    // Counts move during a trial for three reasons: the charge that a switched unit dumps and the
+    // start-up tail make them fall, and a loop still settling when reset is released after a slow
+    // supply ramp makes them rise or fall. So a count is trusted alone only far from the threshold,
+    // and otherwise by where it is going:
+    //  - a trial's first count keeps the bit only MARGIN cycles or more under the threshold;
+    //  - a later count keeps it at or under the threshold less a cycle: a count that rose to it
+    //    followed a first count within MARGIN of the threshold, so it has risen by a cycle at most
+    //    (a rule that waited on that rise waited a count on the counter's own steps, and no case of
+    //    the logic testbench decided otherwise with it);
+    //  - a later count drops it over the threshold by more than REACH_Q quarters of its last fall
+    //    and a cycle, so a flat or rising count over the threshold drops;
+    //  - the trial's last count decides on its pair with the count before where the two differ by a
+    //    cycle at most (the counter's own steps), else on itself extrapolated by REACH_Q quarters of
+    //    its last change.
+    // Largest drift tolerated: a change that shrinks to REACH_Q / (REACH_Q + 4) = 5/9 or less from
+    // one count to the next is covered by the extrapolation whatever its size, which is a period
+    // relaxing exponentially with a time constant up to 11 us at 6.7 us a count (two periods near
+    // 300 kHz). The logic testbench decides every f0 right with the period at release off by up to
+    // 5 % either way relaxing with 5 us, and by up to 2 % relaxing with 15 us. Slower drift is
+    // decided right only where the change still to come at the deciding count is under MARGIN
+    // cycles for a first count and under a cycle for a later one; the testbench lists its misses.
     wire [CW-1:0] cnt_next = (&cnt) ? cnt : cnt + 1'b1;
     wire          last_valid = (counts != 0);     // last_count ran at this trial's code
     wire [CW:0]   pair     = cnt + last_count;
     wire [CW-1:0] fall     = (last_valid && last_count > cnt) ? last_count - cnt : '0;
-    wire          below    = 4 * (32'(cnt) + 1) <= N_PER * LIMIT;
-    wire          keep     = below || (last_valid && 32'(pair) <= LIMIT);
+    wire [CW-1:0] rise_by  = (last_valid && cnt > last_count) ? cnt - last_count : '0;
+    wire          step     = (fall > 1) || (rise_by > 1);   // more than the counter's own cycle
+    wire          first_keep = !last_valid && 4 * (32'(cnt) + 1 + MARGIN) <= N_PER * LIMIT;
+    wire          next_keep  = last_valid && 4 * (32'(cnt) + 1) <= N_PER * LIMIT;
     wire          above    = last_valid && 4 * 32'(cnt) > N_PER * LIMIT + REACH_Q * 32'(fall) + 4;
     wire          last     = 32'(counts) + 1 >= ((bitpos == 2'd3) ? MAX_FIRST : MAX_COUNTS);
+    // the last count's estimate, in quarters of a count: itself plus REACH_Q quarters of its change
+    wire          last_keep = step ? 4 * 32'(cnt) + REACH_Q * 32'(rise_by) <= N_PER * LIMIT + REACH_Q * 32'(fall)
+                                   : 32'(pair) <= LIMIT;
+    wire          keep     = first_keep || next_keep || (last && last_valid && last_keep);
     wire          decide   = keep || above || last;
 
     wire [3:0]    mask     = 4'b0001 << bitpos;

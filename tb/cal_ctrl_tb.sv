@@ -56,6 +56,21 @@ module cal_ctrl_tb;
     // through the first trials.
     real dump_frac;
     real start_frac = 0.0;
+
+    // A loop still settling when reset is released: every period is off its settled value by
+    // drift_frac at the release (held there before it), relaxing with drift_tau_us. A positive
+    // drift makes counts fall during the search, as the start-up tail does; a negative one makes
+    // them rise, as after a slow supply ramp with the release soon after its end.
+    real drift_frac = 0.0;
+    real drift_tau_us = 20.0;
+    real t_drift0 = 0.0;
+    logic drifting = 1'b0;
+
+    function automatic real drift_now();
+        if (drift_frac == 0.0) drift_now = 1.0;
+        else if (!drifting) drift_now = 1.0 + drift_frac;
+        else drift_now = 1.0 + drift_frac * $exp(-($realtime - t_drift0) / (drift_tau_us * 1.0e3));
+    endfunction
     logic osc_on = 1'b0;
     logic osc_stop = 1'b0;
     logic stop_level = 1'b0;
@@ -88,7 +103,7 @@ module cal_ctrl_tb;
                     ceff = target * (ceff / cfb(code_seen) + dump_frac);
                     code_seen = code;
                 end
-                half = period_ns(ceff, f0_khz) / 2.0;
+                half = period_ns(ceff, f0_khz) * drift_now() / 2.0;
                 t0 = $realtime;
                 cut = 1'b0;
                 fork : stretch_of_half
@@ -124,12 +139,12 @@ module cal_ctrl_tb;
         else if (case_listed) begin
             listed_misses++;
             case_misses++;
-            $display("MISS f0 = %0.1f kHz, tau %0.1f us, dump %0.2f, listed: %s", f0_khz, tau_us, dump_frac,
-                     what);
+            $display("MISS f0 = %0.1f kHz, tau %0.1f us, dump %0.2f, drift %0.3f over %0.0f us, listed: %s", f0_khz,
+                     tau_us, dump_frac, drift_frac, drift_tau_us, what);
         end else begin
             failed++;
-            $display("FAIL at %0t, f0 %0.1f kHz, tau %0.1f us, dump %0.2f: %s", $realtime, f0_khz, tau_us,
-                     dump_frac, what);
+            $display("FAIL at %0t, f0 %0.1f kHz, tau %0.1f us, dump %0.2f, drift %0.3f over %0.0f us: %s", $realtime,
+                     f0_khz, tau_us, dump_frac, drift_frac, drift_tau_us, what);
         end
     endtask
 
@@ -218,8 +233,9 @@ module cal_ctrl_tb;
     // count that reads either side of its true length) where the trial code's settled four-period
     // count lies, unless that count is within a cycle and a half of it, and no trial takes more
     // counts than its bound. Where every count reads the settled value (no overshoot, no start-up
-    // tail), a code more than two cycles under LIMIT keeps on its first count, and one under LIMIT
-    // on its first two, since two counts together read at most a cycle over their four periods.
+    // tail, no drift), each count reads its two periods' length rounded either way, so a code whose
+    // four periods are under LIMIT - 2 - 2 MARGIN keeps on its first count, one under LIMIT - 2 by
+    // its second, and one under LIMIT - 0.25 by the trial's last, on the pair.
     logic settled_counts = 1'b0;
     always @(posedge clk) begin
         if (searching && dut.state == dut.S_COUNT && dut.rise && dut.edges == dut.N_PER - 1) begin
@@ -243,7 +259,10 @@ module cal_ctrl_tb;
                     $display("  bit %0d of code %0d decided after %0d counts", dut.bitpos, code,
                              trial_counts);
                 end
-                need = (settled < real'(dut.LIMIT) - 2.0) ? 1 : (settled < real'(dut.LIMIT) - 0.25) ? 2 : 0;
+                need = (settled < real'(dut.LIMIT - 2 - 2 * dut.MARGIN)) ? 1
+                     : (settled < real'(dut.LIMIT) - 2.0) ? 2
+                     : (settled < real'(dut.LIMIT) - 0.25) ? ((dut.bitpos == 2'd3) ? dut.MAX_FIRST : dut.MAX_COUNTS)
+                     : 0;
                 if (settled_counts && need > 0 && (trial_counts > need || !dut.keep)) begin
                     bad_decision++;
                     $display("  bit %0d of code %0d %s after %0d counts, settled count %0.1f",
@@ -288,6 +307,8 @@ module cal_ctrl_tb;
     int   sweep_n, sweep_in_aim, sweep_in_spec;
     real  sweep_min, sweep_max, sweep_sum, aim_f0_lo, aim_f0_hi, spec_f0_lo, spec_f0_hi;
     real  inner_min, inner_max;
+    int   drift_failed = 0;
+    real  sweep_done_max;
 
     task automatic run_case(input real f0, input real tau, input real dump, input real reset_at_us,
                             input real late_us = 0.0, input real start = 0.0, input real done_max_us = 0.0,
@@ -298,7 +319,7 @@ module cal_ctrl_tb;
         tau_us = tau;
         dump_frac = dump;
         start_frac = start;
-        settled_counts = (dump == 0.0 && start == 0.0 && late_us == 0.0 && reset_at_us == 0.0);
+        settled_counts = (dump == 0.0 && start == 0.0 && late_us == 0.0 && reset_at_us == 0.0 && drift_frac == 0.0);
         bad_code_in_reset = 0; bad_code_change = 0; bad_hold = 0; bad_decision = 0; bad_fault = 0;
         bad_skip = 0;
         counted = 0; trial_counts = 0; apply_rises = 0; edges_seen = 0;
@@ -315,6 +336,8 @@ module cal_ctrl_tb;
         check(code === 4'd15 && hold === 1'b1, "code = 15 and hold before reset release");
         rst_n = 1'b1;
         t_release = $realtime;
+        t_drift0 = $realtime;
+        drifting = 1'b1;
         searching = 1'b1;
         if (late_us > 0.0) begin
             if (ramp_edge) begin
@@ -385,6 +408,7 @@ module cal_ctrl_tb;
             slowest_f0 = f0;
             slowest_us = t_done / 1.0e3;
         end
+        if (t_done > sweep_done_max) sweep_done_max = t_done;
         if (late_us == 0.0 && t_done > latest_done) begin
             latest_done = t_done;
             latest_f0 = f0;
@@ -393,6 +417,7 @@ module cal_ctrl_tb;
                  f0, tau, dump, final_code, fsw_last, counted, periods, t_done / 1.0e3);
         after_done = 1'b0;
         osc_on = 1'b0;
+        drifting = 1'b0;
         rst_n = 1'b0;
         #(2.0e3);
     endtask
@@ -471,28 +496,35 @@ module cal_ctrl_tb;
     // 10 us, and the start-up tail running on through the trials, they end later than 135 us after
     // the release or drop a bit on a count still in its tail, since every trial leaves out the
     // period in which its code goes out.
-    real startup_listed [16] = '{281.5, 282.0, 282.5, 295.5, 308.5, 309.5, 310.0, 310.5, 312.0, 314.0,
+    real startup_listed [15] = '{281.5, 282.0, 282.5, 308.5, 309.5, 310.0, 310.5, 312.0, 314.0,
                                  315.5, 316.0, 321.5, 322.0, 333.0, 339.5};
 
     task automatic run_sweep(input real tau, input real dump, input real late_us = 0.0,
                              input real start = 0.0, input real done_max_us = 0.0,
-                             input bit with_list = 1'b0);
+                             input bit with_list = 1'b0, input real drift = 0.0,
+                             input real drift_tau = 20.0, input bit drift_listed = 1'b0);
         real f0;
-        int  misses_before;
+        int  misses_before, listed_before, drift_failed_before;
+        drift_failed_before = drift_failed;
+        sweep_done_max = 0.0;
         sweep_n = 0; sweep_in_aim = 0; sweep_in_spec = 0;
         sweep_min = 1.0e9; sweep_max = 0.0; sweep_sum = 0.0; inner_min = 1.0e9; inner_max = 0.0;
         aim_f0_lo = 1.0e9; aim_f0_hi = 0.0; spec_f0_lo = 1.0e9; spec_f0_hi = 0.0;
         misses_before = misses;
+        listed_before = listed_misses;
+        drift_frac = drift;
+        drift_tau_us = drift_tau;
         for (int i = 0; i <= 288; i++) begin
             f0 = 236.0 + 0.5 * i;
-            case_listed = 1'b0;
+            case_listed = drift_listed;
             if (with_list)
                 foreach (startup_listed[k])
                     if (startup_listed[k] == f0) case_listed = 1'b1;
             case_misses = 0;
             run_case(f0, tau, dump, 0.0, late_us, start, done_max_us);
-            if (case_listed && case_misses == 0)
+            if (case_listed && case_misses == 0 && !drift_listed)
                 $display("listed case f0 = %0.1f kHz now passes", f0);
+            if (drift_listed && case_misses != 0) drift_failed++;
             case_listed = 1'b0;
             if (fsw_last >= AIM_LO && fsw_last <= AIM_HI) begin
                 sweep_in_aim++;
@@ -518,12 +550,19 @@ module cal_ctrl_tb;
         $display("sweep, tau %4.1f us, dump %4.2f, start %0.1f, loop %0.0f us late: inside 294 to 306 kHz in %0d of 289 cases, f0 %0.1f to %0.1f kHz; inside 276 to 324 kHz in %0d, f0 %0.1f to %0.1f kHz; %0d misses",
                  tau, dump, start, late_us, sweep_in_aim, aim_f0_lo, aim_f0_hi, sweep_in_spec, spec_f0_lo,
                  spec_f0_hi, misses - misses_before);
+        if (drift != 0.0)
+            $display("drift sweep, %+0.1f %% over %0.0f us: %0d cases with listed misses (%0d checks), %0d cases in 294 to 306 kHz, %0d in 276 to 324 kHz, codes 1 to 14 trim to %0.2f to %0.2f kHz, slowest done %0.2f us",
+                     100.0 * drift, drift_tau, drift_failed - drift_failed_before, listed_misses - listed_before,
+                     sweep_in_aim, sweep_in_spec, inner_min, inner_max, sweep_done_max / 1.0e3);
+        drift_frac = 0.0;
     endtask
 
     // untrimmed fsw at C0 in kHz, settling constants in us and charge dumps as a share of Cfb
     real fs    [NF]    = '{242.0, 260.0, 300.0, 340.0, 373.0, 281.0, 318.5, 356.0};
     real taus  [NTAU]  = '{0.3, 4.0, 9.0};
     real dumps [NDUMP] = '{0.0, 0.02, 0.07};
+    real drifts [4] = '{-0.05, -0.02, 0.02, 0.05};
+    real drift_taus [3] = '{5.0, 15.0, 50.0};
 
     initial begin
         $timeformat(-9, 1, " ns", 1);
@@ -555,6 +594,15 @@ module cal_ctrl_tb;
         run_sweep(4.0, 0.0);
         run_sweep(9.0, 0.07);
         run_sweep(10.0, 0.07, 15.0, 2.0, 135.0, 1'b1);
+
+        // The sweep with the loop drifting at reset release, each sign, 2 and 5 %, relaxing with 5,
+        // 15 and 50 us, and the 7 % dump decaying with 9 us at every change. Within the drift that
+        // the logic states it decides right (up to 5 % relaxing with 5 us, up to 2 % with 15 us)
+        // every check holds; beyond it, failed checks are listed misses, printed and counted.
+        foreach (drifts[a])
+            foreach (drift_taus[b])
+                run_sweep(9.0, 0.07, 0.0, 0.0, 0.0, 1'b0, drifts[a], drift_taus[b],
+                          drift_taus[b] > 15.0 || (drift_taus[b] > 5.0 && $abs(drifts[a]) > 0.02));
 
         // watchdog
         run_watchdog(300.0, -1.0, 1'b0);

@@ -325,3 +325,48 @@ def test_calibration_limit_read_from_the_logic(tmp_path):
     with pytest.raises(model.ParamsError, match="LIMIT"):
         model.cal_limit(source)
     assert 200 <= model.cal_limit() <= 300
+
+
+def test_second_harmonic_of_one_percent_reads_one_percent():
+    rate, f0 = 2e6, 1e3
+    t = np.arange(int(round(rate * 3e-3))) / rate
+    samples = np.sin(2 * math.pi * f0 * t) + 0.01 * np.sin(2 * math.pi * 2 * f0 * t + 0.7)
+    assert model.thd(samples, rate, f0, periods=2) == pytest.approx(0.01, rel=0.01)
+    assert model.thd(samples, rate, f0, periods=2, filtered=False) == pytest.approx(0.01, rel=1e-6)
+
+
+def slewing_driver(dead):
+    p = {**relay_params(100.0), "tdead_rise_ns": dead * 1e9, "tdead_fall_ns": dead * 1e9, "cout_f": 1e-12}
+    return model.Driver(p, integrator_residual=False)
+
+
+@pytest.mark.parametrize("old, current", [("high", 0.5), ("low", 0.5), ("high", -0.5), ("low", -0.5)])
+def test_dead_time_clamp_on_the_rail_the_current_drives_to(old, current):
+    # Cout of 1 pF and 0.5 A reach a diode drop beyond either rail in 1.4 to 8 ns, within the
+    # 20 ns dead time. A current out of the node (positive) pulls it below VSS, where the low
+    # side's body diode takes it; a current into the node pushes it above VDD.
+    dead, cout, vdd = 20e-9, 1e-12, 3.3
+    driver = slewing_driver(dead)
+    target = "low" if old == "high" else "high"
+    start = vdd if old == "high" else 0.0
+    clamp_v = -0.7 if current > 0 else vdd + 0.7
+    mode, follow = driver.dead_node(target, current, dead)
+    assert mode == old
+    delay, action = follow[-1]
+    assert action == ("diode_low" if current > 0 else "diode_high")
+    assert driver.leg(action)[0] == pytest.approx(clamp_v)
+    # the ramp's time to the clamp, held as a step at its middle
+    assert delay == pytest.approx(cout * abs(start - clamp_v) / abs(current) / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("mode, rail", [("slew_high", 3.3), ("slew_low", 0.0)])
+def test_slewing_node_has_the_mean_of_its_ramp(mode, rail):
+    # A node left by its on device carries the load current on Cout alone: over the dead time it
+    # ramps from its rail, and the model's Thevenin source must give the ramp's mean voltage for
+    # that current.
+    dead, cout, current = 20e-9, 1e-12, 0.05
+    vsrc, rsrc = slewing_driver(dead).leg(mode)
+    t = np.linspace(0.0, dead, 2001)
+    ramp = rail - current * t / cout
+    assert vsrc == pytest.approx(rail)
+    assert vsrc - current * rsrc == pytest.approx(np.trapezoid(ramp, t) / dead, rel=1e-9)
