@@ -7,6 +7,8 @@
 #   make eff-sweep  efficiency against modulation index at tt and slow_hot
 #   make crossings  calibration at the crossings of the specification's ranges
 #   make cal-ibias  calibration at slow_hot and fast_cold with IBIAS at 9 and 12 uA
+#   make cal-ramp   calibration after a 100 us supply ramp with reset released at 110 us, at slow_cold,
+#                   fast_cold and the crossings (tt and slow_hot are the fsw_trim_ramp rows)
 #   make cal-reset  calibration at tt, then a second reset of 2 us after DONE
 #   make model-sweep  the model's fsw against code and THD against level at every corner
 #   make plots      the datasheet's curves from the committed figures in doc/results
@@ -28,7 +30,7 @@ SAMPLES ?= 30
 INDICES ?= 0.1,0.25,0.5,0.75,0.9
 BLOCKS := integrator_ac comparator_delay core_delay leg_ron bias_dc level_shift
 
-.PHONY: all venv typ corners mc blocks eff-sweep crossings cal-ibias cal-reset model-sweep plots flow test clean
+.PHONY: all venv typ corners mc blocks eff-sweep crossings cal-ibias cal-ramp cal-reset model-sweep plots flow test clean
 all: venv build/cal_ctrl/cal_ctrl.vvp build/extracted/core_fingers.spice
 
 venv: .venv/stamp
@@ -84,6 +86,10 @@ crossings: all
 
 cal-ibias: all
 	$(SIM) cal --corner slow_hot,fast_cold --at ibias_scale=0.9,1.2 --samples 0 -j $(JOBS) --out run/cal-ibias
+
+cal-ramp: all
+	$(SIM) cal --corner slow_cold,fast_cold --at t_ramp=100u --at t_release=110u --samples 0 -j $(JOBS) --out run/cal-ramp
+	signoff sim tests/crossings.toml cal --corner $(CROSSINGS) --at t_ramp=100u --at t_release=110u -j $(JOBS) --out run/cal-ramp-crossings
 
 cal-reset: all
 	$(SIM) cal --corner tt --at t_reset2=150u --samples 0 --out run/cal-reset

@@ -8,5 +8,5 @@ XM2 IB_INTN IBIAS VSS VSS sg13_hv_nmos w=5u l=8u    ; 5 uA, n integrator
 XM3 IB_CMPP IBIAS VSS VSS sg13_hv_nmos w=5u l=8u    ; 5 uA, p comparator
 XM4 IB_CMPN IBIAS VSS VSS sg13_hv_nmos w=5u l=8u    ; 5 uA, n comparator
 * wire loads: the block is about 40 um across, so its own nets are short; the outputs' runs to
-* the polarities are estimated in cells/driver.spice
+* the polarities are estimated in the driver subcircuit
 .ends bias

@@ -7,7 +7,7 @@ XL CODE3 CODE2 CODE1 CODE0 HOLD CMPP CODE_H3 CODE_H2 CODE_H1 CODE_H0 HOLD_H SENS
 
 * Estimated wire loads, until this level is drawn: 0.15 fF a um, from the drawn core's extraction
 * (VINT 5.36 fF over its 34.8 um Metal2 track with drops, VCM 5.75 fF over 38.0 um), over the
-* lengths of the floorplan in doc/datasheet.md (Layout).
+* lengths of the floorplan in the datasheet (Layout).
 * The polarities stand side by side, mirrored, with bias and the level shifter between them.
 CWK K VSS 75f            ; 500 um: Rk/2 of one bank to that of the other, across the gap
 CWVCM VCM VSS 180f       ; 1200 um: the pin to both integrators' pairs and mutes and both comparators

@@ -23,7 +23,7 @@ XMDP SB SENSE_H VDDD VDDD sg13_hv_pmos w=2u l=0.4u   ; thick gate takes VDD; w f
 XMDN SB SENSE_H VSS VSS sg13_hv_nmos w=0.6u l=0.45u  ; SENSE_H load a few fF
 XIS SB SENSE VDDD VSS level_shift_inv_lv
 * wire loads: the block is about 60 um across, so its own nets are short; the runs of CODE_H,
-* HOLD_H and SENSE_H to the polarities are estimated in cells/driver.spice
+* HOLD_H and SENSE_H to the polarities are estimated in the driver subcircuit
 .ends level_shift
 
 .subckt level_shift_inv_lv A Y VDDD VSS

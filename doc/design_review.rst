@@ -9,7 +9,9 @@ plan. The drawn core was then measured again (W1 to W8) and the revised plan rea
 R25). After every row of the specification stood, the landing was measured a fourth time (Y1 to
 Y6) and the revised plan read again (R26 to R31). The rows Y5, R27, R28 and R30 give the runs of
 the landing that rebuilt the comparator and eased the coupling, whose clean-clone CI run is of
-commit 1928a32. Every finding below held for the plan as it then stood. The table gives the failing case,
+commit 1928a32. The landing that centred the trim was measured a fifth time (Z1 to Z5); those
+rows give the runs of the landing that holds the trim under drift at reset release, with codec
+source impedances and estimated wire loads. Every finding below held for the plan as it then stood. The table gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it.
 
 Severity is high where a binding row fails or the part can misbehave in use, medium where a row is
@@ -551,3 +553,58 @@ clean-clone run of commit 8a1614b.
      - medium
      - As Y1 and Y2.
      - As Y1 and Y2.
+   * - Z1
+     - A loop still settling at reset release mis-trims: supplies, VCM and IBIAS ramped over
+       100 us and reset released at 110 us, tt (circuits of c20ca05): the first count at code 8
+       read 129 cycles against a settled 131.8 and kept bit 3 at once; code 8, 291.31 kHz.
+     - medium
+     - What drifts was found: the loop's own limit cycle settling through the feedback pole
+       after the ramp stops (period 2.7 % short at code 8, relaxing with about 10 us; every bias,
+       VCM, integrator and plate node and the comparator's delay settled within 4 us of the
+       ramp's end; design notes). No block was made faster, since the pole's time constant sets
+       fsw and the noise. The rule now keeps on a trial's first count only 2 cycles under the
+       threshold, on a pair only at the trial's last count and only where it fell by a cycle at
+       most, else on the last count less 5/4 of its fall; the RTL states the drift it decides
+       right. The logic testbench's loop drifts at release by 2 or 5 % of either sign relaxing
+       with 5, 15 or 50 us, swept with f0.
+     - fsw_trim_ramp and cal_time_ramp, the project's rows (100 us ramp, release at 110 us, tt
+       and slow_hot) in CI; make cal-ramp at slow_cold, fast_cold and the four crossings
+       (README). Logic bench: every drift sweep within 5 % over 5 us and 2 % over 15 us holds,
+       the slower ones list their misses; six one-line RTL faults each fail it (design notes).
+   * - Z2
+     - The bank has one code of margin at each end: slow_hot at code 1 and fast_cold at 14, and
+       IBIAS -20 % and +20 % land on codes 0 and 15; drawing the pole adds wiring to Cfb.
+     - medium
+     - Not built yet: C0 and the unit are set against the extracted pole when the pole is drawn.
+       Until then F's estimated wiring (Z5) is in the trim, which was centred again with it
+       (units of 76.5 um); slow_hot calibrates at code 0 and fast_cold at 14.
+     - None yet for the drawn pole. fsw_trim at every corner in CI.
+   * - Z3
+     - Three one-line faults in the model pass its tests: THD that skips the second harmonic,
+       the dead-time clamp on the wrong rail for the current's sign, the slewing node's source
+       at dead / (4 Cout).
+     - low
+     - Known answers: a tone with 1 % of second harmonic reads 1 %; a leg carrying a fixed
+       current of either sign clamps on the rail that the current drives it to; the slewing
+       node's mean is that of its ramp.
+     - tests/test_model.py on scratch copies of the model with each fault (2026-12-24):
+       test_second_harmonic_of_one_percent_reads_one_percent fails on the first, all four cases
+       of test_dead_time_clamp_on_the_rail_the_current_drives_to on the second, and
+       test_slewing_node_has_the_mean_of_its_ramp on the third.
+   * - Z4
+     - INP, INN and VCM came from ideal sources in every whole-driver bench.
+     - low
+     - In the harness, once: 100 ohm in series with each input (a codec's buffered line output
+       with its stabilising resistor, 0.07 % of the 135 k Rin) and VCM through 10 ohm with
+       100 nF at the pin (tau 1 us).
+     - Every whole-driver bench. cal at tt with the sources alone (scratch, 2026-12-24):
+       296.396 kHz and 0.8287 mA, against 296.40 kHz and 0.829 mA in the CI of 1928a32.
+   * - Z5
+     - The schematic blocks carried no wire loads.
+     - medium
+     - Grounded capacitors on each long net at 0.15 fF a um (the drawn core's extracted VINT and
+       VCM tracks) over the floorplan's lengths, with the reason beside each (datasheet,
+       Layout). They lowered fsw at tt by about 1 kHz and put tt's count on the threshold, so
+       the trim was centred again with them in place: bank and fixed units of 76.5 um.
+     - cal at tt and cal_tone (signoff sim, 2026-12-24): code 6, 298.985 kHz, tone at code 6.
+       fsw_trim at every corner in CI.

@@ -66,29 +66,29 @@ module cal_ctrl #(
     //    the logic testbench decided otherwise with it);
     //  - a later count drops it over the threshold by more than REACH_Q quarters of its last fall
     //    and a cycle, so a flat or rising count over the threshold drops;
-    //  - the trial's last count decides on its pair with the count before where the two differ by a
-    //    cycle at most (the counter's own steps), else on itself extrapolated by REACH_Q quarters of
-    //    its last change.
-    // Largest drift tolerated: a change that shrinks to REACH_Q / (REACH_Q + 4) = 5/9 or less from
+    //  - the trial's last count decides on its pair with the count before where it fell by a cycle
+    //    at most, else on itself less REACH_Q quarters of its fall. A last count that rose can't
+    //    keep: it is a trial's fourth or sixth, so the count before it kept nothing and was at or
+    //    over the threshold, and no extrapolation of a rise is needed.
+    // Largest drift tolerated: a fall that shrinks to REACH_Q / (REACH_Q + 4) = 5/9 or less from
     // one count to the next is covered by the extrapolation whatever its size, which is a period
     // relaxing exponentially with a time constant up to 11 us at 6.7 us a count (two periods near
-    // 300 kHz). The logic testbench decides every f0 right with the period at release off by up to
-    // 5 % either way relaxing with 5 us, and by up to 2 % relaxing with 15 us. Slower drift is
-    // decided right only where the change still to come at the deciding count is under MARGIN
-    // cycles for a first count and under a cycle for a later one; the testbench lists its misses.
+    // 300 kHz); a rise is covered while what is still to come at the keeping count is under
+    // MARGIN cycles for a first count and a cycle for a later one. The logic testbench decides
+    // every f0 right with the period at release off by up to 5 % either way relaxing with 5 us,
+    // and by up to 2 % either way relaxing with 15 us, and lists its misses for slower drift.
     wire [CW-1:0] cnt_next = (&cnt) ? cnt : cnt + 1'b1;
     wire          last_valid = (counts != 0);     // last_count ran at this trial's code
     wire [CW:0]   pair     = cnt + last_count;
     wire [CW-1:0] fall     = (last_valid && last_count > cnt) ? last_count - cnt : '0;
-    wire [CW-1:0] rise_by  = (last_valid && cnt > last_count) ? cnt - last_count : '0;
-    wire          step     = (fall > 1) || (rise_by > 1);   // more than the counter's own cycle
     wire          first_keep = !last_valid && 4 * (32'(cnt) + 1 + MARGIN) <= N_PER * LIMIT;
     wire          next_keep  = last_valid && 4 * (32'(cnt) + 1) <= N_PER * LIMIT;
     wire          above    = last_valid && 4 * 32'(cnt) > N_PER * LIMIT + REACH_Q * 32'(fall) + 4;
     wire          last     = 32'(counts) + 1 >= ((bitpos == 2'd3) ? MAX_FIRST : MAX_COUNTS);
-    // the last count's estimate, in quarters of a count: itself plus REACH_Q quarters of its change
-    wire          last_keep = step ? 4 * 32'(cnt) + REACH_Q * 32'(rise_by) <= N_PER * LIMIT + REACH_Q * 32'(fall)
-                                   : 32'(pair) <= LIMIT;
+    // the last count's estimate, in quarters of a count: itself less REACH_Q quarters of its fall
+    // where the fall is more than the counter's own cycle
+    wire          last_keep = (fall > 1) ? 4 * 32'(cnt) <= N_PER * LIMIT + REACH_Q * 32'(fall)
+                                         : 32'(pair) <= LIMIT;
     wire          keep     = first_keep || next_keep || (last && last_valid && last_keep);
     wire          decide   = keep || above || last;
 

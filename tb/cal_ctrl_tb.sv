@@ -588,6 +588,13 @@ module cal_ctrl_tb;
         run_case(242.0, 10.0, 0.07, 0.0, 30.0, 2.0, 150.0, 1'b1);
         run_case(300.0, 10.0, 0.07, 0.0, 30.0, 2.0, 150.0, 1'b1);
 
+        // A start-up tail settling with 20 us, so that counts still fall by two cycles and more at
+        // the first trial's last count: the last count decides on itself less its extrapolated
+        // fall. Two cases where that decision is the one the settled count makes; a sweep at this
+        // tail is beyond the drift the logic states it decides right, and most of its cases fail.
+        run_case(289.0, 20.0, 0.0, 0.0, 15.0, 2.0, 150.0);
+        run_case(294.5, 20.0, 0.07, 0.0, 15.0, 2.0, 150.0);
+
         // The sweep with the loop settled at every code, with a charge dump of 7 % decaying with
         // 9 us at every change, and with one decaying with 10 us after the start-up of a release at
         // 20 us.

@@ -168,7 +168,9 @@ did not separate from the machine's load: the clean-clone run shared the machine
 | `.venv/bin/python -m backphasedriver.model --index 0.5 --tone 1000` | THD of a 1 kHz tone at -6 dBFS and the A-weighted output noise (a .noise estimate), from the model at tt (`--params` names another corner's file, `--fsw` and `--lock` give idle fsw and the lock range) |
 | `.venv/bin/python -m backphasedriver.fsw run/typ.raw --settle-us 50` | switching frequency, duty cycle, gap and phase, offset, supply current and the leg's peak voltage, from edge times after DONE plus 50 us (efficiency only where the load carries a signal) |
 | `signoff sim signoff/backphasedriver.toml BENCH --corner C` | one bench at one corner |
-| `signoff sim signoff/backphasedriver.toml cal_ibias --corner slow_hot --at ibias_scale=0.8,1.2` | calibration with IBIAS scaled from the bench's 10 uA (outside CI) |
+| `signoff sim signoff/backphasedriver.toml cal --corner slow_hot --at ibias_scale=0.8,1.2` | calibration with IBIAS scaled from the bench's 10 uA (outside CI) |
+| `make crossings`, `make cal-ibias`, `make cal-reset`, `make cal-ramp` | calibration at the four crossings, with IBIAS at 9 and 12 uA, with a second reset after DONE, and after a 100 us supply ramp with reset released at 110 us at slow_cold, fast_cold and the crossings (outside CI) |
+| `signoff sim signoff/backphasedriver.toml cal --corner tt --at t_ramp=100u --at t_release=110u` | calibration after a slow supply ramp: every whole-driver bench takes the ramp time t_ramp (10 us unless set) |
 | `signoff sim tests/crossings.toml BENCH --corner C` | one bench at a one-change corner or a crossing (outside CI) |
 
 ## Tools it needs

@@ -138,6 +138,18 @@ row under the gate driver, which sets the box's width and leaves most of it empt
 from the output to each rail, beside the leg's nmos and pmos units. They hold the output within
 one diode drop of the rails while the load current commutates in dead time.
 
+The rest is still in schematic, and its wire loads are estimated on this floorplan at 0.15 fF a
+um, the figure of the drawn core's extraction (VINT 5.36 fF over its 34.8 um Metal2 track, VCM
+5.75 fF over 38.0 um). Each polarity is its core (403 x 314 um), the feedback pole's bank of 31
+units in a grid about 475 um square at a pitch of 78.5 um, and the integrator, about 150 um
+square, at the bank's corner. The two polarities stand side by side, mirrored, with the bias and
+the level shifter between them, so that the runs from the pins, the mirrors and the shifter are
+the same length to either side: about 1200 um for VCM and HOLD_H, 1000 um for each CODE_H line,
+500 um for K and each bias output, 400 um from an input pin to its mute. The bank's top-plate net
+F is about 3350 um (six rows joined by a spine, 0.50 pF, 0.2 to 0.35 % of Cfb), carried in the
+trim. Each estimate is a grounded capacitor beside the net's driver, with its length in a comment
+(cells/driver.spice, polarity.spice, fb_pole.spice and integrator.spice).
+
 ## Calibration
 
 In reset the logic holds CODE at 15, with every bank unit on, and HOLD high, with the polarities
@@ -145,11 +157,17 @@ coupled through Rh and both inputs switched to VCM. After RST_N rises it waits f
 of the P polarity's comparator and then tries each bank bit from the MSB. A trial code goes out a
 quarter period after a rising edge, where the feedback node crosses its mean, so a bank unit
 switched on steps it by little, and the period in which the code goes out is not counted. The
-logic then counts 19.2 MHz cycles over two switching periods at a time, back to back. A count of
-at most 129 cycles keeps the bit at once, and so does a pair of counts at the trial code that adds
-up to at most 260 cycles (four periods at 295.4 kHz). A count that stays above the threshold by more
-than 1.25 times its last fall drops the bit, and so does the trial's last count (the sixth for the
-first trial, which also waits out the start-up, the fourth for the others). With the bank's steps
+logic then counts 19.2 MHz cycles over two switching periods at a time, back to back. The
+threshold is 130 cycles a count (four periods in 260 cycles, 295.4 kHz). A trial's first count
+keeps the bit at 127 cycles or less, two cycles of margin for a loop still slowing down after a
+slow supply ramp; a later count keeps it at 129 or less. A count that stays above the threshold
+by more than a cycle and 1.25 times its last fall drops the bit. The trial's last count (the sixth
+for the first trial, which also waits out the start-up, the fourth for the others) decides on its
+pair with the count before, at most 260 cycles to keep, where it fell by a cycle at most, and
+otherwise on itself less 1.25 times its fall, which bounds what is still to come of a fall that
+shrinks to 5/9 or less from one count to the next (a period relaxing with up to 11 us). In the
+logic's testbench every f0 is decided right with the period off by up to 5 % at release relaxing
+with 5 us, or 2 % relaxing with 15 us, of either sign. With the bank's steps
 of 1.016 to 1.031 in frequency the trim lands within 294.3 to 304.5 kHz wherever the bank reaches.
 Afterwards HOLD falls and DONE rises. Where no rising edge arrives for 1024 clock cycles (53.3 us),
 after reset release or during the search, the logic ends the search at code 15 with DONE and FAULT

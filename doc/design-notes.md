@@ -596,3 +596,84 @@ its edge times back.
   the bank needs a comparator delay that follows VDD as the first one did; that was not tried.
 - slow_cold spent one more count on its last trial than before (130.73 us against 115.20 us with
   the first comparator), with counts of 131, 130 and 129 at code 2 sitting on the keep threshold.
+
+## Calibration under drift at reset release (rtl/cal_ctrl.sv, tb/cal_ctrl_tb.sv, cal; signoff sim and Icarus, 2026-12-24)
+- Failing case (the fifth round of the design review, Z1, on the circuits of c20ca05): supplies,
+  VCM and IBIAS ramped over 100 us, reset released at 110 us, tt. The first count at code 8 read
+  129 cycles against a settled 131.8 and kept bit 3 at once; the search ended at code 8, 291.31 kHz.
+  Cause: a count at or under the threshold kept its bit at once, and any later pair of counts at
+  or under 260 cycles kept it too, so a count that a loop still slowing down reads low decided.
+- Attempt 1: keep at once only on a count that no longer rises (a later count kept at or under
+  the threshold less a cycle only where it had not risen from the count before). In the logic
+  testbench it decided every case as the final rule does and only spent a count more in cases
+  where counts step by the counter's own cycle (f0 261 kHz, settled: 9 counts in place of 8), so
+  it was dropped: a later count that reaches the threshold less a cycle followed a first count
+  that the margin below turned away, so it has risen by a cycle at most.
+- Attempt 2, adopted: a trial's first count keeps only MARGIN = 2 cycles under the threshold
+  (127 cycles against 129 for a later count); the pair of two counts decides only at the trial's
+  last count, and only where the last count fell by a cycle at most; where it fell by more, the
+  last count less 5/4 of its fall decides. A last count that rose can't keep (the count before it
+  kept nothing, so it was at or over the threshold), so the extrapolation of a rise that the first
+  cut carried was unreachable and was taken out. The drift that the rule decides right is stated
+  in the RTL: a fall that shrinks to 5/9 or less a count, and a rise of which less than MARGIN
+  cycles is still to come at a first count and less than a cycle at a later one.
+- The testbench's loop model got a drift of either sign at release: every period off its settled
+  value by 2 or 5 % relaxing with 5, 15 or 50 us, each swept over f0 236 to 380 kHz with the 7 %
+  dump decaying with 9 us. Within 5 % relaxing with 5 us and 2 % with 15 us every check holds;
+  the slower sweeps are listed: cases with listed misses at -5 % over 50 us 72, -2 % over 50 us 4,
+  +2 % over 50 us 33, +5 % over 15 us 3, +5 % over 50 us 97, every other sweep 0. Every case of
+  every sweep trims within the binding 276 to 324 kHz. Logic bench: 65,191 checks passed, 0 failed;
+  reset test 14 passed (Icarus, this commit's RTL).
+- The testbench did not exercise the last count's extrapolated fall: taking REACH_Q's term out of
+  that line changed no output. Cause: the sweeps' tails settle before a trial's fourth or sixth
+  count. Fix: two cases with a start-up tail settling with 20 us (f0 289.0 kHz with no dump,
+  294.5 kHz with the 7 % dump), where the extrapolated last count decides as the settled count
+  does (codes 5, 297.3 and 302.9 kHz). A sweep at that tail is beyond the rule's stated drift:
+  531 of its checks fail (scratch run, not in the bench).
+- One-line faults on a scratch copy of the RTL, each run through the whole final testbench
+  (Icarus), every one failing it: MARGIN left out of the first count's keep 1 failed check (f0
+  295.5 kHz with the start-up tail, a bit decided on an inconclusive count); the later count's keep
+  at the threshold itself 25; the fall left out of the drop rule 115; the last count's fall term
+  left out 4; the extrapolation from a fall of one cycle in place of two 27; '<' for '<=' in the
+  last count's pair 151.
+
+## What drifts after a slow supply ramp (tt, 100 us ramp; ngspice on a scratch deck of the cal bench's circuits with fixed codes, 2026-12-24)
+- Runs: the cal bench's harness and extracted core at tt with supplies, VCM and IBIAS ramped over
+  100 us, no logic, code 15 with HOLD high (the reset state) and code 8 with HOLD low, to 260 us,
+  with the bias, VCM, integrator, feedback-pole and comparator nodes saved; and the same to 200 us
+  with every node saved from 90 us.
+- The period rises after the ramp's end: code 8 66.47, 67.34, 67.59, 67.75 and 67.85 cycles at 104,
+  112, 120, 130 and 180 us; code 15 76.37, 76.75, 76.96, 77.11 and 77.21. The shortfall relaxes
+  with about 10 us at code 8 and 12 us at code 15, in the ratio of the two codes' Cfb (1.29).
+- What does not move after 104 us: IBIAS and the four mirror outputs, VCM at the pin, X and the
+  integrator's tail and second stage, F's and K's means, the floating plates' means, each within
+  1 mV; the comparator's delay (29.87 to 29.81 ns rising, 31.24 to 31.17 ns falling at code 8) and
+  the gate driver's (5.27 and 5.22 ns). The comparator's stage tails move 1 to 10 mV without moving
+  its delay. Both halves of the period grow alike (duty 50.0 %), and F's swing between the output's
+  edges grows with the period (code 8: 262.7 to 267.6 mV).
+- Cause: the loop's own limit cycle, not a block's operating point. While the supply ramps, the
+  output's square wave grows and F's triangle reaches its amplitude through the feedback pole, so
+  when the ramp stops the swing and the period settle with the pole, Cfb (RfbA || RfbB) = 7.2 us
+  at code 8 and 9.3 us at code 15, slowed a little by the loop. At the ramp's end the period is
+  2.7 % short at code 8 and 1.3 % at code 15.
+- No block was changed for it: the pole's time constant sets fsw with the comparator's delay
+  (T^2 about 48 tau td) and its resistors set the noise, so it can't be shortened without giving
+  one of them up. The logic takes it instead. At a release 10 us after the ramp's end the period
+  is about 1 % short at code 8 and still relaxing with 10 us, against the testbench's sweeps, which
+  decide every case right up to 5 % relaxing with 5 us and 2 % relaxing with 15 us; the cal runs
+  with this ramp (fsw_trim_ramp and the runs of make cal-ramp, README) give the transistors' answer.
+
+## Sources, wire loads and the trim re-centred (cal, cal_tone; signoff sim, 2026-12-24)
+- The codec's source impedances in the harness (100 ohm on each input, VCM through 10 ohm with
+  100 nF at the pin) moved nothing that the cal bench measures at tt: 296.396 kHz at code 6 and
+  0.8287 mA idle (scratch run with them alone, on the cells of the CI run of 1928a32), against
+  296.40 kHz and 0.829 mA in that CI run.
+- The estimated wire loads then put tt's count at code 6 on the logic's threshold: 129, 130, 130
+  and 130 cycles after a 100 us ramp (295.41 kHz), and 132, 130, 131 and 130 in cal_tone, which
+  dropped bit 0 on its last pair of 261 cycles and ended at code 5 against the committed typical
+  code 6, so cal_tone_code would have failed. Cause: the wire loads lowered fsw at tt by about
+  1 kHz (0.33 %; which load moved it most was not separated), where tt had sat 0.3 % over the
+  threshold before. Fix: the trim centred again with the wiring in place, every
+  bank unit and the fixed part at 76.5 um in place of 77.4 um (Cfb 2.3 % less at every code), so
+  that tt's count sits about 1.5 cycles under the threshold: counts of 130 and 129 at code 6 and
+  132 and 132 at code 7, 298.985 kHz, and cal_tone at code 6 again.
