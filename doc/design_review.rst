@@ -568,7 +568,8 @@ clean-clone run of commit 8a1614b.
        right. The logic testbench's loop drifts at release by 2 or 5 % of either sign relaxing
        with 5, 15 or 50 us, swept with f0.
      - fsw_trim_ramp and cal_time_ramp, the project's rows (100 us ramp, release at 110 us, tt
-       and slow_hot) in CI; make cal-ramp at slow_cold, fast_cold and the four crossings
+       and slow_hot): code 6, 298.99 kHz in 73.59 us at tt and code 0, 299.12 kHz in 84.01 us
+       at slow_hot (signoff sim, 2026-12-25); make cal-ramp at slow_cold, fast_cold and the four crossings
        (README). Logic bench: every drift sweep within 5 % over 5 us and 2 % over 15 us holds,
        the slower ones list their misses; six one-line RTL faults each fail it (design notes).
    * - Z2
@@ -578,7 +579,8 @@ clean-clone run of commit 8a1614b.
      - Not built yet: C0 and the unit are set against the extracted pole when the pole is drawn.
        Until then F's estimated wiring (Z5) is in the trim, which was centred again with it
        (units of 76.5 um); slow_hot calibrates at code 0 and fast_cold at 14.
-     - None yet for the drawn pole. fsw_trim at every corner in CI.
+     - None yet for the drawn pole. fsw_trim at every corner in the CI of 94b774e: codes 6, 2, 0
+       and 14 at tt, slow_cold, slow_hot and fast_cold.
    * - Z3
      - Three one-line faults in the model pass its tests: THD that skips the second harmonic,
        the dead-time clamp on the wrong rail for the current's sign, the slewing node's source
@@ -606,5 +608,6 @@ clean-clone run of commit 8a1614b.
        VCM tracks) over the floorplan's lengths, with the reason beside each (datasheet,
        Layout). They lowered fsw at tt by about 1 kHz and put tt's count on the threshold, so
        the trim was centred again with them in place: bank and fixed units of 76.5 um.
-     - cal at tt and cal_tone (signoff sim, 2026-12-24): code 6, 298.985 kHz, tone at code 6.
-       fsw_trim at every corner in CI.
+     - cal at tt and cal_tone (signoff sim, 2026-12-25): code 6, 298.985 kHz, tone at code 6.
+       fsw_trim in the CI of 94b774e: 298.99, 301.05, 299.11 and 296.86 kHz at tt, slow_cold,
+       slow_hot and fast_cold, cal_time_margin 103.69 to 122.39 us.

@@ -29,39 +29,50 @@ The picture is made by layout/core_png.py from the GDS that layout/core.py draws
 
 ## Results
 
-Every figure below names its run. "CI" is the clean-clone `bash .ci/run` of commit 1928a32
-(2026-12-24, empty HOME, shared/ beside the clone, 8 cores), which ran `signoff run` on both
-configurations; its figures are in doc/results/signoff_values.csv. Runs named "signoff sim" were
-made on 2026-12-24 on the same circuits at one thread a run. Whole-driver benches run the core
-extracted (C only, fingers merged, the leg one kit instance a finger, the clamps' lines put back)
-in both polarities; the integrator, feedback pole, bias and level shifter are schematics.
+Every figure below names its run. "CI" is the clean-clone `bash .ci/run` of commit 94b774e
+(started 2026-12-25 01:52, empty HOME, shared/ beside the clone, 8 cores), which runs `signoff
+run` on both configurations; its figures here were read from its build folder
+(build/signoff/backphasedriver/spec) as each bench finished, and Run cost below says how far it
+had gone. "CI of 1928a32" is the previous landing's clean-clone run, whose figures are in
+doc/results/signoff_values.csv. Runs named "signoff sim" were made on 2026-12-24 and 25 at one
+thread a run. Whole-driver benches run the core extracted (C only, fingers merged, the leg one kit
+instance a finger, the clamps' lines put back) in both polarities; the integrator, feedback pole,
+bias and level shifter are schematics, with wire loads estimated on the floorplan (datasheet,
+Layout). INP and INN come through 100 ohm each and VCM through 10 ohm with 100 nF at the pin, a
+codec's outputs (harness.inc).
 
-| Corner | code chosen | cal time, us (release at 20 / 5 us) | trimmed fsw, kHz | idle, mA | efficiency at M = 0.5, % | vmax cal / eff, V | dead time rise / fall, ns |
-|---|---|---|---|---|---|---|---|
-| tt (3.3 V, 27 C) | 6 | 110.26 | 296.40 | 0.829 | 90.98 | 3.47 / 3.97 | 4.27 / 3.95 |
-| slow_cold (ss, 2.7 V, -20 C) | 2 | 130.73 | 298.58 | 0.724 | 90.13 | 2.88 / 3.37 | 5.45 / 4.93 |
-| slow_hot (ss, 2.7 V, 85 C) | 0 | 112.86 / 127.86 | 296.82 | 0.805 | 88.83 | 2.84 / 3.34 | 7.04 / 6.92 |
-| fast_cold (ff, 3.6 V, -20 C) | 13 | 97.76 | 299.21 | 0.819 | 92.01 | 3.81 / 4.25 | 3.16 / 2.61 |
-| limit | | <= 150 (135 at a 20 us release) | 276 to 324 (294 to 306, fsw_trim) | <= 1.0 (tt) | >= 80 | VDD + 0.8 | 2 to 8 |
+| Corner | code chosen | cal time, us (release at 20 / 5 us) | trimmed fsw, kHz | idle, mA | vmax in cal, V |
+|---|---|---|---|---|---|
+| tt (3.3 V, 27 C) | 6 | 109.53 | 298.99 | 0.829 | 3.47 |
+| slow_cold (ss, 2.7 V, -20 C) | 2 | 122.39 | 301.05 | 0.725 | 2.88 |
+| slow_hot (ss, 2.7 V, 85 C) | 0 | 118.23 / 133.23 | 299.11 | 0.806 | 2.83 |
+| fast_cold (ff, 3.6 V, -20 C) | 14 | 103.69 | 296.86 | 0.818 | 3.81 |
+| limit | | <= 150 (135 at a 20 us release) | 276 to 324 (294 to 306, fsw_trim) | <= 1.0 (tt) | VDD + 0.8 |
 
-All four cal runs end locked in phase (start_lock), with the idle window opening 50 us after
-DONE. cal_tone at tt chooses code 6, the idle run's code, in 110.26 us. slow_hot calibrates at
-code 0, the bank's end, 2.8 kHz above the 294 kHz of the fsw_trim row (design notes). The
-integrator's phase margin is 55.10 to 66.82 deg over the four corners (GBW 40.0 to 60.9 MHz). The
-idle current at tt rose from 0.626 to 0.829 mA in this landing, since the low-noise integrator
-takes 100 uA more in each polarity.
+The cal runs at a release at 20 us from CI, the release at 5 us at slow_hot from signoff sim
+(2026-12-25, the same circuits). All four end locked in phase (start_lock), with the idle window
+opening 50 us after DONE. cal_tone at tt chooses code 6, the idle run's code, in 109.53 us
+(signoff sim, 2026-12-25). slow_hot calibrates at code 0, the bank's end, 5.1 kHz above the
+294 kHz of the fsw_trim row, and fast_cold at 14.
+Efficiency, the leg's peak in eff, the dead time and the integrator's phase margin had not been
+reached by this landing's CI when this was written. In the CI of 1928a32 (units of 77.4 um, no
+wire loads or source impedances) they were 90.98, 90.13, 88.83 and 92.01 % at a static index of
+0.5, 3.97, 3.37, 3.34 and 4.25 V, a shorter edge of 3.95, 4.93, 6.92 and 2.61 ns and 61.92, 66.18,
+66.82 and 55.10 deg at tt, slow_cold, slow_hot and fast_cold; the idle current at tt rose there
+from 0.626 to 0.829 mA with the low-noise integrator.
 
 The comparator's averaged delay on the idle ramp spreads 0.1295 ns sigma over the 30 fixed seeds
-at slow_cold (CI, comparator_spread, limit 0.15 ns), against 0.446 ns for the comparator it
+at slow_cold (CI of 1928a32, comparator_spread, limit 0.15 ns; the comparator has not changed since), against 0.446 ns for the comparator it
 replaced. With it the coupling was eased from c = (RfbA || RfbB) / (Rk/2) = 2.3 to 0.8, and every
 loop resistor was scaled by 1/1.5 with Cfb and Cint times 1.5 (RfbA 50 k, RfbB 100 k, Rk/2
-41.7 k, Rin 135 k, bank unit 77.4 um, C0 200 pF), so the noise gain fell from 6.4 to 4.2.
+41.7 k, Rin 135 k), so the noise gain fell from 6.4 to 4.2. The bank's unit is 76.5 um (C0
+195 pF), set with the estimated wire loads in place.
 
-Mismatch at slow_cold, 30 fixed seeds at the typical code 6 (CI, mc ends at 140 us and judges the
-final ten periods after 95 us, 5 ns step cap): every sample locks, with a gap of at most 0.027 %,
+Mismatch at slow_cold, 30 fixed seeds at the typical code 6 (CI of 1928a32, on units of 77.4 um,
+mc ends at 140 us and judges the final ten periods after 95 us, 5 ns step cap): every sample locks, with a gap of at most 0.027 %,
 a phase of at most 1.46 % (sample 27, against the 2.5 % of the project's mc_phase row and the 5 % of
 the lock test) and an offset of at most 3.14 mV (sample 14, limit 20 mV), at 268.73 to 271.23 kHz.
-Before this landing the same seeds gave up to 1.94 % and 13.83 mV at c = 2.3.
+Before that landing the same seeds gave up to 1.94 % and 13.83 mV at c = 2.3. MC_NEW
 
 | Sample | fsw, kHz | phase, % | offset, mV | Sample | fsw, kHz | phase, % | offset, mV | Sample | fsw, kHz | phase, % | offset, mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -76,9 +87,10 @@ Before this landing the same seeds gave up to 1.94 % and 13.83 mV at c = 2.3.
 | 9 | 269.16 | 0.28 | 2.16 | 19 | 270.73 | 0.63 | 0.69 | 29 | 269.79 | 0.71 | 2.07 |
 | 10 | 271.05 | 1.26 | 0.88 | 20 | 268.73 | 0.80 | 1.30 | 30 | 270.16 | 0.58 | 0.73 |
 
-The crossings (tests/crossings.toml, outside CI; `signoff sim tests/crossings.toml cal` at each):
-calibration holds the trimmed fsw inside the 294 to 306 kHz of the fsw_trim row at every one
-(signoff sim, 2026-12-24, on the circuits of the CI run).
+The crossings (tests/crossings.toml, outside CI; `signoff sim tests/crossings.toml cal` at each),
+on the circuits of the CI run of 1928a32 (bank units of 77.4 um, no source impedances or wire
+loads; not run again on this landing's): calibration holds the trimmed fsw inside the 294 to
+306 kHz of the fsw_trim row at every one (signoff sim, 2026-12-24).
 
 | Crossing | code chosen | cal time, us | trimmed fsw, kHz | idle, mA | vmax cal, V |
 |---|---|---|---|---|---|
@@ -87,20 +99,58 @@ calibration holds the trimmed fsw inside the 294 to 306 kHz of the fsw_trim row 
 | slow_hot_bcs (ss, 2.7 V, 85 C, bcs passives) | 9 | 114.01 | 299.86 | 0.811 | 2.83 |
 | fast_cold_wcs (ff, 3.6 V, -20 C, wcs passives) | 2 | 121.61 | 302.11 | 0.813 | 3.81 |
 
-The anti-phase start (antiphase: a 300 kHz drive in anti-phase from 12 to 45 us, then idle,
+On the circuits of the CI run of 1928a32 as well (not run again on this landing's): the
+anti-phase start (antiphase: a 300 kHz drive in anti-phase from 12 to 45 us, then idle,
 judged on edges after 140 us of a 200 us run; `signoff sim ... antiphase` at each corner,
 2026-12-24) locks at every corner with the eased coupling: phase 0.250, 0.326, 0.286 and 0.218 %
 and gap at most 0.0005 % at tt, slow_cold, slow_hot and fast_cold, at 296.62, 270.25, 254.47 and
 344.68 kHz. A second reset of 2 us at 150 us (`make cal-reset`, tt) ends at code 6 again,
 59.77 us after the second release, at 296.40 kHz and locked.
 
-Calibration against the bias current (`signoff sim signoff/backphasedriver.toml cal --corner
+Calibration against the bias current, on those circuits too (`signoff sim signoff/backphasedriver.toml cal --corner
 slow_hot,fast_cold --at ibias_scale=0.9,1.2`, outside CI, 2026-12-24): at slow_hot 9 and 12 uA end
 at codes 0 and 1 and 288.99 and 301.53 kHz, at fast_cold at codes 11 and 15 and 300.95 and
 304.57 kHz. The aimed 284 to 314 kHz holds from 9 to 12 uA, with slow_hot on the bank's end
 below 10 uA.
 
-The model of errors and noise (model bench in CI at each corner): the block benches at the corner
+Calibration after a slow supply ramp (supplies, VCM and IBIAS ramped over 100 us, reset released
+at 110 us, while the loop's period still settles through the feedback pole; design notes). tt and
+slow_hot are the project's rows fsw_trim_ramp and cal_time_ramp (in CI; the figures here are from
+signoff sim on the same circuits, 2026-12-25); the others are `make cal-ramp` (signoff sim,
+2026-12-25, outside CI). At slow_cold and slow_cold_high the runs reached the cal bench's old
+40 min time-out with ten runs side by side, after the search had ended but before the idle
+window: the code and the last decision's time are read from the logic's count log, and fsw was
+not measured (design notes, Time-outs).
+
+| Corner | code chosen | cal time after the release at 110 us, us | trimmed fsw, kHz | locked |
+|---|---|---|---|---|
+| tt | 6 | 73.59 | 298.99 | 1 |
+| slow_hot | 0 | 84.01 | 299.12 | 1 |
+| slow_cold | 2 | about 92 (last decision at 202.4 us) | not measured: time-out | |
+| fast_cold | 14 | 56.40 | 296.86 | 1 |
+| slow_cold_high | 2 | about 87 (last decision at 196.8 us) | not measured: time-out | |
+| fast_hot_low | 11 | 66.25 | 297.53 | 1 |
+| slow_hot_bcs | 10 | 66.45 | 296.58 | 1 |
+| fast_cold_wcs | 3 | 76.82 | 296.52 | 1 |
+
+A loop still settling when reset is released: after a slow ramp the period rises for tens of
+microseconds (the feedback pole's own settling, about 10 us at code 8 at tt; design notes), so a
+count read early is low. The logic keeps on a trial's first count only two cycles under its
+threshold, and decides on a pair of counts only at the trial's last count (datasheet,
+Calibration). Its testbench (logic bench in CI) sweeps f0 from 236 to 380 kHz with the period at
+release off by 2 or 5 % of either sign relaxing with 5, 15 or 50 us: every sweep within 5 % over
+5 us and 2 % over 15 us holds every check; the slower ones list their misses, cases with misses
+at -5 % over 50 us 72, -2 % over 50 us 4, +2 % over 50 us 33, +5 % over 15 us 3 and +5 % over
+50 us 97 of 289 each, every case inside the binding 276 to 324 kHz.
+
+The codec's source impedances moved nothing that cal measures at tt (296.396 kHz and 0.8287 mA
+with them alone against 296.40 kHz and 0.829 mA in the CI of 1928a32; scratch signoff sim,
+2026-12-24). The estimated wire loads lowered fsw at tt by about 1 kHz and put tt's count at code
+6 on the threshold, where cal_tone ended at code 5; the bank's unit went from 77.4 to 76.5 um
+(Cfb 2.3 % less) to centre the trim again with them in place (design notes).
+
+The model of errors and noise (model bench in the CI of 1928a32 at each corner, on units of
+77.4 um and without the wire loads; not yet read from this landing's CI): the block benches at the corner
 (schematic integrator and passives, extracted core, schematic leg), the model at the code that the
 logic's rule chooses on the model's own fsw, and one settled idle transistor run of the whole
 driver at that code. Noise is a .noise estimate.
@@ -123,33 +173,30 @@ anti-phase start); the weaker coupling lowered it from 2.90 to 4.18 % to 1.25 to
 worst mismatch phases that fell at the same time. `make model-sweep` gives the model's fsw against
 code and THD against level at every corner (doc/results/model_sweep.csv).
 
-The calibration logic (logic bench in CI): the testbench passes 14,210 checks and the reset test
-14, with no unknown output. Its stock OpenROAD flow on sg13g2_stdcell (flow bench in CI): 0
-violations and a worst slack of 0.198 ns over the slow and fast Liberty corners with a 5 % derate.
+The calibration logic (Icarus on this commit's RTL and testbench, make logic-bench, 2026-12-25):
+the testbench passes 65,191 checks and the reset test 14, with no unknown output. Its stock
+OpenROAD flow on sg13g2_stdcell (flow bench in the CI of 1928a32, before this landing's change of
+the rule; not yet read from this landing's CI): 0 violations and a worst slack of 0.198 ns over
+the slow and fast Liberty corners with a 5 % derate.
 
-Planted faults (each a patch under tests/faults that signoff applies to a copy, CI): the
+Planted faults (each a patch under tests/faults that signoff applies to a copy, CI of 1928a32): the
 integrator's Miller capacitor at a quarter of its area (integrator_pm), the dead-time capacitor
 dropped from the gate driver and the layout (dead_time), via cuts of 0.16 um in the core's layout
 (DRC), and a watchdog that never fires (logic_bench); each was caught.
 
-Run cost. Both configurations signed off: SIGNOFF PASS for backphasedriver and for core (DRC, LVS,
-extraction, dead time, both faults caught, 126,630 um2). The CI run took 62.9 min of wall time
-(GNU time), 3614.7 s of it in the backphasedriver configuration and 83.6 s in core.
+Run cost. This landing's clean-clone CI run (commit 94b774e, started at 01:52 on 2026-12-25) had
+not finished when this README was last written (RUN_STATE). The machine showed 35 % steal time,
+and an mc sample at slow_cold took 234,243 to 244,553 ngspice iterations (rusage traniter), as in
+the CI of 1928a32 (228,028 to 251,002), but 1,297 to 1,408 s of analysis against 529 s for sample
+1 then: about 2.5 times the time per iteration, so its wall time and CPU-minutes say little about
+the design. In iterations, this landing adds the two cal runs of the ramp rows, 559,112 at tt and
+593,578 at slow_hot (signoff sim, 2026-12-25), about as many as five mc samples; a 260 us cal run
+takes 434,987 to 490,297 (CI). At the rate of the CI of 1928a32 (429.8 CPU-minutes in all,
+backphasedriver 424.0 and core 4.5, 62.9 min of wall time; about 9 CPU-minutes an mc sample) the
+two runs add about 45 CPU-minutes, to about 475 against the 271 of c20ca05: the 10 % aim stays
+missed (run_budget on the pending list). The source impedances and wire loads did not change the
+iterations of a sample.
 
-| Configuration | wall, min | CPU, min (user + system) |
-|---|---|---|
-| backphasedriver | 60.2 | 424.0 |
-| core | 1.4 | 4.5 |
-| whole CI run | 62.9 | 429.8 |
-
-An mc sample at slow_cold (code 6, CI) takes 228,028 to 251,002 ngspice iterations (rusage
-traniter), against 240,401 to 264,133 at code 7 before this landing, and 529 s of analysis for
-sample 1 with eight runs side by side. CI's CPU time rose from 271 CPU-minutes (clean-clone run of
-c20ca05) to 430, so it misses the aim of staying within 10 % of the earlier runs (run_budget on
-the pending list). The new comparator_spread row adds 30 comparator_delay runs at a 2 ns step cap.
-Since the iterations of an mc sample fell, most of the rise is time per iteration, which this run
-did not separate from the machine's load: the clean-clone run shared the machine for its last
-5 minutes with the four crossings runs and, during the mc samples, with one model sweep.
 ## Commands
 
 | Command | What it runs |

@@ -59,23 +59,27 @@ slow_hot (cal_time_early).
 
 ## Results
 
-Every figure comes from the clean-clone CI run of 2026-12-24 (commit 1928a32, `signoff run` on
-both configurations) unless it names another run. Views: X is a transistor run with the core
+The calibration rows (fsw, code, calibration times, idle current, start and lock, the code with a
+tone) come from this landing: the clean-clone CI run of commit 94b774e (2026-12-25), read from its
+build folder as its cal runs finished, and signoff sim on the same circuits (release at 5 us,
+cal_tone). Every other row comes from the clean-clone CI run of 2026-12-24 (commit 1928a32: bank
+units of 77.4 um, no wire loads or source impedances), not yet read again for this landing. Views: X is a transistor run with the core
 extracted (C only, both polarities) and the other analog blocks as schematics, S is a schematic
 run, M is the model with its parameters from block benches at the same corner, L is the logic in
 Icarus or its routed netlist.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | View |
 |---|---|---|---|---|---|---|
-| Idle fsw after calibration, kHz | 276 to 324 (294 to 306 aimed) | 296.40 | 298.58 | 296.82 | 299.21 | X |
-| Code chosen | | 6 | 2 | 0 | 13 | X |
-| Calibration time after reset release at 20 us, us | <= 150 | 110.26 | 130.73 | 112.86 | 97.76 | X |
-| Calibration time after reset release at 5 us, us | <= 150 | | | 127.86 | | X |
-| Idle supply current, logic excluded, mA | <= 1.0 at tt | 0.829 | 0.724 | 0.805 | 0.819 | X |
+| Idle fsw after calibration, kHz | 276 to 324 (294 to 306 aimed) | 298.99 | 301.05 | 299.11 | 296.86 | X |
+| Code chosen | | 6 | 2 | 0 | 14 | X |
+| Calibration time after reset release at 20 us, us | <= 150 | 109.53 | 122.39 | 118.23 | 103.69 | X |
+| Calibration time after reset release at 5 us, us | <= 150 | | | 133.23 | | X |
+| Calibration after a 100 us ramp, release at 110 us: fsw, kHz / time, us | 294 to 306 / <= 150 | 298.99 / 73.59 | | 299.12 / 84.01 | | X |
+| Idle supply current, logic excluded, mA | <= 1.0 at tt | 0.829 | 0.725 | 0.806 | 0.818 | X |
 | Starts, calibrates and locks in phase | 1 | 1 | 1 | 1 | 1 | X |
 | Efficiency at a static index of 0.5, % | >= 80 | 90.98 | 90.13 | 88.83 | 92.01 | X |
 | Largest leg voltage in eff, V | VDD + 0.8 | 3.97 | 3.37 | 3.34 | 4.25 | X |
-| Largest leg voltage in cal, V | VDD + 0.8 | 3.47 | 2.88 | 2.84 | 3.81 | X |
+| Largest leg voltage in cal, V | VDD + 0.8 | 3.47 | 2.88 | 2.83 | 3.81 | X |
 | Integrator phase margin, deg | >= 45 | 61.92 | 66.18 | 66.82 | 55.10 | S |
 | Dead time, shorter edge, ns | 2 to 8 | 3.95 | 4.93 | 6.92 | 2.61 | X |
 | Comparator delay spread over 30 samples, sigma, ns | <= 0.15 | | 0.1295 | | | S |
@@ -84,7 +88,7 @@ Icarus or its routed netlist.
 | Model against transistors, idle fsw, % | <= 5 | 0.72 | 0.28 | 0.00 | 1.22 | M, X |
 | Lock range, % of fsw | | 1.48 | 1.64 | 2.02 | 1.25 | M |
 | Code with a -6 dBFS tone at reset release | 6 at tt | 6 | | | | X |
-| Logic testbench and reset test, failures | 0 | 0 | | | | L |
+| Logic testbench and reset test, failures (Icarus, this landing) | 0 | 0 | | | | L |
 | Flow violations / worst slack, ns | 0 / >= 0 | 0 / 0.198 | | | | L |
 
 Mismatch at slow_cold, 2.7 V, 30 fixed seeds, bank at code 6 (X): every sample starts and locks,
@@ -102,7 +106,9 @@ and the integrator's input pair and mirror were made large for flicker noise.
 Idle fsw against the bank code from the model at each corner (lines), with the transistor runs on
 the extracted core: the model bench's idle run at the model's code (open) and cal at the
 calibrated code (filled). The
-band is the 276 to 324 kHz limit. From `make model-sweep` and doc/results/fsw_points.csv.
+band is the 276 to 324 kHz limit. From `make model-sweep` and doc/results/fsw_points.csv, on the
+parameter files and runs of the CI of 1928a32 (units of 77.4 um, before the wire loads); this
+landing's units put every corner's curve about 1.2 % higher, which was not plotted again.
 
 ![efficiency against index](efficiency.png)
 
@@ -175,9 +181,9 @@ high, so calibration never hangs.
 
 | Logic figure | Value | Run |
 |---|---|---|
-| testbench checks | 14,210 passed, 0 failed | logic bench (tb/cal_ctrl_tb.sv, Icarus) |
+| testbench checks | 65,191 passed, 0 failed | logic bench (tb/cal_ctrl_tb.sv, Icarus) |
 | reset test, unknown outputs | 14 passed, 0 failed | logic bench (tb/cal_ctrl_reset_tb.sv, Icarus) |
-| design after the stock OpenROAD flow | 55 flip-flops on sg13g2_stdcell (flow run of the previous landing; the logic has not changed) | flow bench |
+| design after the stock OpenROAD flow | 55 flip-flops on sg13g2_stdcell (flow run before the rule of this landing; the flow was not run again on it) | flow bench |
 | routing and DRC violations | 0 | flow bench |
 | worst setup slack, slow / fast Liberty, 5 % derate | 40.97 / 41.62 ns | flow bench |
 | worst hold slack, slow / fast Liberty, 5 % derate | 0.473 / 0.198 ns | flow bench |

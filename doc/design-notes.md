@@ -663,7 +663,7 @@ its edge times back.
   decide every case right up to 5 % relaxing with 5 us and 2 % relaxing with 15 us; the cal runs
   with this ramp (fsw_trim_ramp and the runs of make cal-ramp, README) give the transistors' answer.
 
-## Sources, wire loads and the trim re-centred (cal, cal_tone; signoff sim, 2026-12-24)
+## Sources, wire loads and the trim re-centred (cal, cal_tone; signoff sim, 2026-12-24 and 25)
 - The codec's source impedances in the harness (100 ohm on each input, VCM through 10 ohm with
   100 nF at the pin) moved nothing that the cal bench measures at tt: 296.396 kHz at code 6 and
   0.8287 mA idle (scratch run with them alone, on the cells of the CI run of 1928a32), against
@@ -677,3 +677,12 @@ its edge times back.
   bank unit and the fixed part at 76.5 um in place of 77.4 um (Cfb 2.3 % less at every code), so
   that tt's count sits about 1.5 cycles under the threshold: counts of 130 and 129 at code 6 and
   132 and 132 at code 7, 298.985 kHz, and cal_tone at code 6 again.
+
+## Time-outs of the ramp runs (clean-clone CI and make cal-ramp, 2026-12-25)
+- A first clean-clone CI run of this landing was stopped after 47 min: its 260 us cal runs took 31
+  to 39 min with eight runs side by side (435,000 to 490,000 iterations, 1,863 to 2,370 s of
+  analysis), so the 350 us runs of the ramp rows would have passed the cal bench's 40 min
+  time-out, and make cal-ramp had already timed out at slow_cold and slow_cold_high with ten runs
+  side by side. Fix: the cal bench's time-out at 90 min (cal_tone's at 60). An mc sample took
+  234,243 to 244,553 iterations, as before, but 1,234 to 1,316 s of analysis against 529 s for
+  sample 1 in the CI of 1928a32: the machine ran slower per iteration in this session.
