@@ -72,7 +72,10 @@ Mismatch at slow_cold, 30 fixed seeds at the typical code 6 (CI of 1928a32, on u
 mc ends at 140 us and judges the final ten periods after 95 us, 5 ns step cap): every sample locks, with a gap of at most 0.027 %,
 a phase of at most 1.46 % (sample 27, against the 2.5 % of the project's mc_phase row and the 5 % of
 the lock test) and an offset of at most 3.14 mV (sample 14, limit 20 mV), at 268.73 to 271.23 kHz.
-Before that landing the same seeds gave up to 1.94 % and 13.83 mV at c = 2.3. MC_NEW
+Before that landing the same seeds gave up to 1.94 % and 13.83 mV at c = 2.3. On this landing's circuits (units of 76.5 um, wire loads, source impedances), the CI of 94b774e
+had finished samples 1 to 24 when this was written: every one locks, with a gap of at most 0.022 %,
+a phase of at most 1.27 % (sample 10), an offset of at most 3.14 mV (sample 14), at 271.39 to
+273.48 kHz, in 222,990 to 248,374 iterations a sample.
 
 | Sample | fsw, kHz | phase, % | offset, mV | Sample | fsw, kHz | phase, % | offset, mV | Sample | fsw, kHz | phase, % | offset, mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -163,7 +166,10 @@ driver at that code. Noise is a .noise estimate.
 | fast_cold | 13 | 0.00199 | 20.55 | 295.68 / 299.34 | 1.22 | 1.25 |
 | limit | | <= 0.05 (0.01 stretch) | <= 30 (stretch) | | <= 5 | |
 
-Both stretch rows are met at every corner. At slow_hot, the worst corner, Rin gives 17.19 uV,
+On this landing's circuits the model bench at slow_hot, the worst corner for noise (signoff sim,
+2026-12-25), chooses code 0 and reads 0.00648 % THD, 27.34 uV of noise, 300.24 / 299.35 kHz
+(0.30 %) and a lock range of 2.02 %: both stretch rows still met there; the other corners were
+not run again. In the CI of 1928a32 both stretch rows are met at every corner. At slow_hot, the worst corner, Rin gives 17.19 uV,
 RfbB 16.29, the integrator 11.24, Rk/2 5.74 and RfbA 5.24 uV. The model's rule chooses code 5 at
 tt where the transistors' cal chooses 6, since the model's fsw at code 6, 294.14 kHz, falls
 0.4 % below the logic's 295.4 kHz threshold.
@@ -175,9 +181,9 @@ code and THD against level at every corner (doc/results/model_sweep.csv).
 
 The calibration logic (Icarus on this commit's RTL and testbench, make logic-bench, 2026-12-25):
 the testbench passes 65,191 checks and the reset test 14, with no unknown output. Its stock
-OpenROAD flow on sg13g2_stdcell (flow bench in the CI of 1928a32, before this landing's change of
-the rule; not yet read from this landing's CI): 0 violations and a worst slack of 0.198 ns over
-the slow and fast Liberty corners with a 5 % derate.
+OpenROAD flow on sg13g2_stdcell (make flow on this commit's RTL, 2026-12-25, 461 s of wall time):
+55 flip-flops, 0 violations and a worst slack of 0.197 ns (hold, fast Liberty) over the slow and
+fast Liberty corners with a 5 % derate.
 
 Planted faults (each a patch under tests/faults that signoff applies to a copy, CI of 1928a32): the
 integrator's Miller capacitor at a quarter of its area (integrator_pm), the dead-time capacitor
@@ -185,7 +191,8 @@ dropped from the gate driver and the layout (dead_time), via cuts of 0.16 um in 
 (DRC), and a watchdog that never fires (logic_bench); each was caught.
 
 Run cost. This landing's clean-clone CI run (commit 94b774e, started at 01:52 on 2026-12-25) had
-not finished when this README was last written (RUN_STATE). The machine showed 35 % steal time,
+not finished when this README was last written (03:20 on 2026-12-25: the four cal runs and 24 of the 30 mc samples had finished, and every
+figure read from them met its row). The machine showed 35 % steal time,
 and an mc sample at slow_cold took 234,243 to 244,553 ngspice iterations (rusage traniter), as in
 the CI of 1928a32 (228,028 to 251,002), but 1,297 to 1,408 s of analysis against 529 s for sample
 1 then: about 2.5 times the time per iteration, so its wall time and CPU-minutes say little about

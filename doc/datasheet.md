@@ -89,7 +89,7 @@ Icarus or its routed netlist.
 | Lock range, % of fsw | | 1.48 | 1.64 | 2.02 | 1.25 | M |
 | Code with a -6 dBFS tone at reset release | 6 at tt | 6 | | | | X |
 | Logic testbench and reset test, failures (Icarus, this landing) | 0 | 0 | | | | L |
-| Flow violations / worst slack, ns | 0 / >= 0 | 0 / 0.198 | | | | L |
+| Flow violations / worst slack, ns (make flow, this landing) | 0 / >= 0 | 0 / 0.197 | | | | L |
 
 Mismatch at slow_cold, 2.7 V, 30 fixed seeds, bank at code 6 (X): every sample starts and locks,
 with a gap of at most 0.027 % (limit 0.5 %), an output offset of at most 3.14 mV (limit 20 mV)
@@ -183,10 +183,10 @@ high, so calibration never hangs.
 |---|---|---|
 | testbench checks | 65,191 passed, 0 failed | logic bench (tb/cal_ctrl_tb.sv, Icarus) |
 | reset test, unknown outputs | 14 passed, 0 failed | logic bench (tb/cal_ctrl_reset_tb.sv, Icarus) |
-| design after the stock OpenROAD flow | 55 flip-flops on sg13g2_stdcell (flow run before the rule of this landing; the flow was not run again on it) | flow bench |
-| routing and DRC violations | 0 | flow bench |
-| worst setup slack, slow / fast Liberty, 5 % derate | 40.97 / 41.62 ns | flow bench |
-| worst hold slack, slow / fast Liberty, 5 % derate | 0.473 / 0.198 ns | flow bench |
+| design after the stock OpenROAD flow | 55 flip-flops on sg13g2_stdcell | make flow on this landing's RTL, 2026-12-25 |
+| routing and DRC violations | 0 | make flow, 2026-12-25 |
+| worst setup slack, slow / fast Liberty, 5 % derate | 40.97 / 41.62 ns | make flow, 2026-12-25 |
+| worst hold slack, slow / fast Liberty, 5 % derate | 0.469 / 0.197 ns | make flow, 2026-12-25 |
 
 ## Model of errors and noise
 
