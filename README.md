@@ -59,7 +59,8 @@ reached by this landing's CI when this was written. In the CI of 1928a32 (units 
 wire loads or source impedances) they were 90.98, 90.13, 88.83 and 92.01 % at a static index of
 0.5, 3.97, 3.37, 3.34 and 4.25 V, a shorter edge of 3.95, 4.93, 6.92 and 2.61 ns and 61.92, 66.18,
 66.82 and 55.10 deg at tt, slow_cold, slow_hot and fast_cold; the idle current at tt rose there
-from 0.626 to 0.829 mA with the low-noise integrator.
+from 0.626 to 0.829 mA with the low-noise integrator. With this landing's wire loads the integrator's phase margin is 54.82 deg
+at fast_cold and 61.62 deg at tt (signoff sim integrator_ac, 2026-12-25).
 
 The comparator's averaged delay on the idle ramp spreads 0.1295 ns sigma over the 30 fixed seeds
 at slow_cold (CI of 1928a32, comparator_spread, limit 0.15 ns; the comparator has not changed since), against 0.446 ns for the comparator it
