@@ -74,9 +74,9 @@ mc ends at 140 us and judges the final ten periods after 95 us, 5 ns step cap): 
 a phase of at most 1.46 % (sample 27, against the 2.5 % of the project's mc_phase row and the 5 % of
 the lock test) and an offset of at most 3.14 mV (sample 14, limit 20 mV), at 268.73 to 271.23 kHz.
 Before that landing the same seeds gave up to 1.94 % and 13.83 mV at c = 2.3. On this landing's circuits (units of 76.5 um, wire loads, source impedances), the CI of 94b774e
-had finished samples 1 to 24 when this was written: every one locks, with a gap of at most 0.022 %,
-a phase of at most 1.27 % (sample 10), an offset of at most 3.14 mV (sample 14), at 271.39 to
-273.48 kHz, in 222,990 to 248,374 iterations a sample.
+finished all 30 samples: every one locks, with a gap of at most 0.022 %, a phase of at most
+1.49 % (sample 27; mc_phase 2.5 %), an offset of at most 3.14 mV (sample 14), at 271.38 to
+273.66 kHz, in 222,990 to 248,374 iterations a sample.
 
 | Sample | fsw, kHz | phase, % | offset, mV | Sample | fsw, kHz | phase, % | offset, mV | Sample | fsw, kHz | phase, % | offset, mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -192,8 +192,8 @@ dropped from the gate driver and the layout (dead_time), via cuts of 0.16 um in 
 (DRC), and a watchdog that never fires (logic_bench); each was caught.
 
 Run cost. This landing's clean-clone CI run (commit 94b774e, started at 01:52 on 2026-12-25) had
-not finished when this README was last written (03:20 on 2026-12-25: the four cal runs and 24 of the 30 mc samples had finished, and every
-figure read from them met its row). The machine showed 35 % steal time,
+not finished when this README was last written (03:40 on 2026-12-25: the four cal runs and the 30 mc samples had finished, and every figure
+read from them met its row; eff had started). The machine showed 35 % steal time,
 and an mc sample at slow_cold took 234,243 to 244,553 ngspice iterations (rusage traniter), as in
 the CI of 1928a32 (228,028 to 251,002), but 1,297 to 1,408 s of analysis against 529 s for sample
 1 then: about 2.5 times the time per iteration, so its wall time and CPU-minutes say little about
