@@ -591,7 +591,8 @@ module cal_ctrl_tb;
         // A start-up tail settling with 20 us, so that counts still fall by two cycles and more at
         // the first trial's last count: the last count decides on itself less its extrapolated
         // fall. Two cases where that decision is the one the settled count makes; a sweep at this
-        // tail is beyond the drift the logic states it decides right, and most of its cases fail.
+        // tail is beyond the drift the logic states it decides right (531 of its checks failed in
+        // a scratch run), so it is not in the bench.
         run_case(289.0, 20.0, 0.0, 0.0, 15.0, 2.0, 150.0);
         run_case(294.5, 20.0, 0.07, 0.0, 15.0, 2.0, 150.0);
 
