@@ -84,15 +84,19 @@ eff-sweep: all
 crossings: all
 	signoff sim tests/crossings.toml cal --corner $(CROSSINGS) -j $(JOBS) --out run/crossings
 
+# cal-ibias and cal-reset name the bench's own ramp and release: without them signoff sim also
+# crosses each parameter with the `at` values of the cal rows (the early release, the slow ramp)
+USUAL := --at t_ramp=10u --at t_release=20u
+
 cal-ibias: all
-	$(SIM) cal --corner slow_hot,fast_cold --at ibias_scale=0.9,1.2 --samples 0 -j $(JOBS) --out run/cal-ibias
+	$(SIM) cal --corner slow_hot,fast_cold --at ibias_scale=0.9,1.2 $(USUAL) --samples 0 -j $(JOBS) --out run/cal-ibias
 
 cal-ramp: all
 	$(SIM) cal --corner slow_cold,fast_cold --at t_ramp=100u --at t_release=110u --samples 0 -j $(JOBS) --out run/cal-ramp
 	signoff sim tests/crossings.toml cal --corner $(CROSSINGS) --at t_ramp=100u --at t_release=110u -j $(JOBS) --out run/cal-ramp-crossings
 
 cal-reset: all
-	$(SIM) cal --corner tt --at t_reset2=150u --samples 0 --out run/cal-reset
+	$(SIM) cal --corner tt --at t_reset2=150u $(USUAL) --samples 0 --out run/cal-reset
 
 model-sweep: venv
 	$(PY) -m backphasedriver.plots sweep

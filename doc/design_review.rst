@@ -7,16 +7,16 @@ figures and working concrete cases by hand. The first landing was then read agai
 plan and measured again, which gave the repairs V1 to V13. Case S1 came from a second reading of the
 plan. The drawn core was then measured again (W1 to W8) and the revised plan read once more (R21 to
 R25). After every row of the specification stood, the landing was measured a fourth time (Y1 to
-Y6) and the revised plan read again (R26 to R31). The rows Y5, R27, R28 and R30 give the runs of
-the landing that rebuilt the comparator and eased the coupling, whose clean-clone CI run is of
-commit 1928a32. The landing that centred the trim was measured a fifth time (Z1 to Z5); those
-rows give the runs of the landing that holds the trim under drift at reset release, with codec
-source impedances and estimated wire loads. Every finding below held for the plan as it then stood. The table gives the failing case,
+Y6) and the revised plan read again (R26 to R31). The rows Y5, R27 and R28 give the runs of the
+landing that rebuilt the comparator and eased the coupling, whose clean-clone CI run is of commit
+1928a32. The landing that centred the trim was measured a fifth time (Z1 to Z5); those rows and
+R30 give the runs of the landing that holds the trim under drift at reset release, with codec
+source impedances and estimated wire loads, whose clean-clone CI run is of commit 67a956a. Every finding below held for the plan as it then stood. The table gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it.
 
 Severity is high where a binding row fails or the part can misbehave in use, medium where a row is
 met without its margin or a budget is exceeded, and low where only a test or a record is missing.
-Figures name the run that made them. "signoff sim" runs were made on 2026-12-22 to 2026-12-24 at
+Figures name the run that made them. "signoff sim" runs were made on 2026-12-22 to 2026-12-25 at
 one thread a run with the configuration signoff/backphasedriver.toml unless another is named, with
 the core extracted in both polarities. Runs of 2026-12-23 are on the previous landing's circuits;
 the W and R21 to R25 rows give runs of 2026-12-24 on this landing's circuits, and "CI" there is the
@@ -366,7 +366,9 @@ clean-clone run of commit 8a1614b.
        limit at the bank's end.
        On the circuits of 1928a32 (signoff sim cal --at ibias_scale=0.9,1.2, 2026-12-24): slow_hot
        at codes 0 and 1 and 288.99 and 301.53 kHz, fast_cold at codes 11 and 15 and 300.95 and
-       304.57 kHz; 8 uA was not run.
+       304.57 kHz; 8 uA was not run. On the circuits of 67a956a (make cal-ibias's command,
+       2026-12-25): slow_hot at codes 0 and 1 and 291.24 and 303.92 kHz, fast_cold at codes 12
+       and 15 and 298.17 and 307.49 kHz.
    * - W6
      - cells/integrator.spice holds a 0 V source in its output path as the AC bench's probe.
      - low
@@ -449,6 +451,9 @@ clean-clone run of commit 8a1614b.
        284 to 314 kHz.
        On the rebuilt comparator and eased coupling (CI of 1928a32): codes 6, 2, 0 and 13 at
        296.40, 298.58, 296.82 and 299.21 kHz, slow_hot on the bank's end (design notes, R27).
+       On the circuits of 67a956a (CI): codes 6, 2, 0 and 14 at 298.99, 301.05, 299.11 and
+       296.86 kHz; the crossings (signoff sim, 2026-12-25) at codes 2, 11, 10 and 3 and 299.27,
+       297.53, 296.56 and 296.53 kHz.
    * - Y2
      - With the code applied a quarter period late and no overshoot, bit 2 is kept on one count
        of 132 cycles that ran partly at the old code, against a settled 268.1.
@@ -481,7 +486,9 @@ clean-clone run of commit 8a1614b.
        reset at 150 us, tt, 2026-12-24): code 7 before and after, DONE 54.14 us after the second
        release, 297.64 kHz and locked.
        On the circuits of 1928a32: code 6 before and after, DONE 59.77 us after the second
-       release, 296.40 kHz and locked (make cal-reset, 2026-12-24).
+       release, 296.40 kHz and locked (make cal-reset, 2026-12-24). On the circuits of 67a956a:
+       code 6 before and after, DONE 66.17 us after the second release, 298.99 kHz and locked
+       (make cal-reset's command, 2026-12-25).
    * - Y5
      - The lock margin was bought with the audio: c = 2.3, NG 6.4, noise 46.6 to 62.2 uV and THD
        0.0106 and 0.0139 % at slow_cold and slow_hot against the stretch rows.
@@ -544,9 +551,12 @@ clean-clone run of commit 8a1614b.
      - low
      - The README counts the iterations of one mc sample at slow_cold and the CPU-minutes of each
        configuration, which make test measures with GNU time.
-     - CI of 1928a32: an mc sample at slow_cold, code 6, takes 228,028 to 251,002 iterations;
-       backphasedriver 424.0 and core 4.5 CPU-minutes, 62.9 min of wall time, against 271
-       CPU-minutes for c20ca05, so the 10 % aim is missed (run_budget, pending).
+     - CI of 67a956a: an mc sample at slow_cold, code 6, takes 222,990 to 248,374 iterations
+       (228,028 to 251,002 in the CI of 1928a32); backphasedriver 771.7 and core 5.7
+       CPU-minutes, 117.0 min of wall time, against 271 CPU-minutes for c20ca05 and 429.8 for
+       1928a32, so the 10 % aim is missed (run_budget, pending). The ramp rows' two cal runs are
+       9 % of its 12.62 million iterations; the rest of the rise is the machine's time per
+       iteration.
    * - R31
      - One threshold centres one code, and a pair of counts that includes the changed-code count
        reads 2 to 3 cycles low.
@@ -569,7 +579,7 @@ clean-clone run of commit 8a1614b.
        with 5, 15 or 50 us, swept with f0.
      - fsw_trim_ramp and cal_time_ramp, the project's rows (100 us ramp, release at 110 us, tt
        and slow_hot): code 6, 298.99 kHz in 73.59 us at tt and code 0, 299.12 kHz in 84.01 us
-       at slow_hot (signoff sim, 2026-12-25); make cal-ramp at slow_cold, fast_cold and the four crossings
+       at slow_hot (CI of 67a956a, as in signoff sim); make cal-ramp at slow_cold, fast_cold and the four crossings
        (README). Logic bench: every drift sweep within 5 % over 5 us and 2 % over 15 us holds,
        the slower ones list their misses; six one-line RTL faults each fail it (design notes).
    * - Z2
@@ -579,7 +589,7 @@ clean-clone run of commit 8a1614b.
      - Not built yet: C0 and the unit are set against the extracted pole when the pole is drawn.
        Until then F's estimated wiring (Z5) is in the trim, which was centred again with it
        (units of 76.5 um); slow_hot calibrates at code 0 and fast_cold at 14.
-     - None yet for the drawn pole. fsw_trim at every corner in the CI of 94b774e: codes 6, 2, 0
+     - None yet for the drawn pole. fsw_trim at every corner in the CI of 67a956a: codes 6, 2, 0
        and 14 at tt, slow_cold, slow_hot and fast_cold.
    * - Z3
      - Three one-line faults in the model pass its tests: THD that skips the second harmonic,
@@ -609,5 +619,5 @@ clean-clone run of commit 8a1614b.
        Layout). They lowered fsw at tt by about 1 kHz and put tt's count on the threshold, so
        the trim was centred again with them in place: bank and fixed units of 76.5 um.
      - cal at tt and cal_tone (signoff sim, 2026-12-25): code 6, 298.985 kHz, tone at code 6.
-       fsw_trim in the CI of 94b774e: 298.99, 301.05, 299.11 and 296.86 kHz at tt, slow_cold,
+       fsw_trim in the CI of 67a956a: 298.99, 301.05, 299.11 and 296.86 kHz at tt, slow_cold,
        slow_hot and fast_cold, cal_time_margin 103.69 to 122.39 us.

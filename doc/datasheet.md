@@ -42,28 +42,26 @@ at each output, supplies ramped from zero in 10 us and RST_N released at 20 us. 
 
 The comparator's delay follows its bias current, so IBIAS moves the untrimmed frequency. Calibration
 holds the trimmed frequency within 284 to 314 kHz for IBIAS from 9 to 12 uA. At slow_hot the bank
-is at its end (code 0) from 10 uA down, so a lower IBIAS lowers the trimmed frequency there.
+is at its low end (code 0) from 10 uA down, so a lower IBIAS lowers the trimmed frequency there;
+at fast_cold 12 uA takes the bank to its high end (code 15).
 
 | IBIAS | slow_hot: code, fsw | fast_cold: code, fsw |
 |---|---|---|
-| 9 uA | 0, 288.99 kHz | 11, 300.95 kHz |
-| 10 uA | 0, 296.82 kHz | 13, 299.21 kHz |
-| 12 uA | 1, 301.53 kHz | 15, 304.57 kHz |
+| 9 uA | 0, 291.24 kHz | 12, 298.17 kHz |
+| 10 uA | 0, 299.11 kHz | 14, 296.86 kHz |
+| 12 uA | 1, 303.92 kHz | 15, 307.49 kHz |
 
-The 10 uA row is from the CI run, the others from cal runs with IBIAS scaled (signoff sim,
-2026-12-24).
+The 10 uA row is from the CI run of 67a956a, the others from cal runs with IBIAS scaled on the
+same circuits (`make cal-ibias`, signoff sim, 2026-12-25).
 
 RST_N may be released as early as halfway up the supply ramp, since the search waits for the
-loop's first edges. With RST_N released at 5 us, calibration ends 127.86 us after the release at
-slow_hot (cal_time_early).
+loop's first edges. With RST_N released at 5 us, calibration ends 133.23 us after the release at
+slow_hot (cal_time_early, CI of 67a956a).
 
 ## Results
 
-The calibration rows (fsw, code, calibration times, idle current, start and lock, the code with a
-tone) come from this landing: the clean-clone CI run of commit 94b774e (2026-12-25), read from its
-build folder as its cal runs finished, and signoff sim on the same circuits (release at 5 us,
-cal_tone). Every other row comes from the clean-clone CI run of 2026-12-24 (commit 1928a32: bank
-units of 77.4 um, no wire loads or source impedances), not yet read again for this landing. Views: X is a transistor run with the core
+Every row comes from the clean-clone CI run of commit 67a956a (2026-12-25, both configurations
+SIGNOFF PASS; doc/results/signoff_values.csv). Views: X is a transistor run with the core
 extracted (C only, both polarities) and the other analog blocks as schematics, S is a schematic
 run, M is the model with its parameters from block benches at the same corner, L is the logic in
 Icarus or its routed netlist.
@@ -77,23 +75,23 @@ Icarus or its routed netlist.
 | Calibration after a 100 us ramp, release at 110 us: fsw, kHz / time, us | 294 to 306 / <= 150 | 298.99 / 73.59 | | 299.12 / 84.01 | | X |
 | Idle supply current, logic excluded, mA | <= 1.0 at tt | 0.829 | 0.725 | 0.806 | 0.818 | X |
 | Starts, calibrates and locks in phase | 1 | 1 | 1 | 1 | 1 | X |
-| Efficiency at a static index of 0.5, % | >= 80 | 90.98 | 90.13 | 88.83 | 92.01 | X |
-| Largest leg voltage in eff, V | VDD + 0.8 | 3.97 | 3.37 | 3.34 | 4.25 | X |
+| Efficiency at a static index of 0.5, % | >= 80 | 90.98 | 90.17 | 88.87 | 92.05 | X |
+| Largest leg voltage in eff, V | VDD + 0.8 | 3.98 | 3.37 | 3.34 | 4.21 | X |
 | Largest leg voltage in cal, V | VDD + 0.8 | 3.47 | 2.88 | 2.83 | 3.81 | X |
-| Integrator phase margin, deg | >= 45 | 61.92 | 66.18 | 66.82 | 55.10 | S |
+| Integrator phase margin, deg | >= 45 | 61.62 | 65.91 | 66.51 | 54.82 | S |
 | Dead time, shorter edge, ns | 2 to 8 | 3.95 | 4.93 | 6.92 | 2.61 | X |
 | Comparator delay spread over 30 samples, sigma, ns | <= 0.15 | | 0.1295 | | | S |
-| THD, 1 kHz at -6 dBFS, % | <= 0.05 (0.01 stretch) | 0.00313 | 0.00447 | 0.00647 | 0.00199 | M |
+| THD, 1 kHz at -6 dBFS, % | <= 0.05 (0.01 stretch) | 0.00313 | 0.00447 | 0.00648 | 0.00199 | M |
 | A-weighted output noise, uV | <= 30 (stretch) | 23.69 | 22.58 | 27.34 | 20.55 | M (.noise estimate) |
-| Model against transistors, idle fsw, % | <= 5 | 0.72 | 0.28 | 0.00 | 1.22 | M, X |
+| Model against transistors, idle fsw, % | <= 5 | 0.66 | 0.04 | 0.30 | 1.15 | M, X |
 | Lock range, % of fsw | | 1.48 | 1.64 | 2.02 | 1.25 | M |
 | Code with a -6 dBFS tone at reset release | 6 at tt | 6 | | | | X |
-| Logic testbench and reset test, failures (Icarus, this landing) | 0 | 0 | | | | L |
-| Flow violations / worst slack, ns (make flow, this landing) | 0 / >= 0 | 0 / 0.197 | | | | L |
+| Logic testbench and reset test, failures (Icarus) | 0 | 0 | | | | L |
+| Flow violations / worst slack, ns | 0 / >= 0 | 0 / 0.197 | | | | L |
 
 Mismatch at slow_cold, 2.7 V, 30 fixed seeds, bank at code 6 (X): every sample starts and locks,
-with a gap of at most 0.027 % (limit 0.5 %), an output offset of at most 3.14 mV (limit 20 mV)
-and a phase between the polarities of 0.14 to 1.46 %, within half the 5 % of the lock test.
+with a gap of at most 0.022 % (limit 0.5 %), an output offset of at most 3.14 mV (limit 20 mV)
+and a phase between the polarities of 0.14 to 1.49 %, within half the 5 % of the lock test.
 
 Both stretch rows are met at every corner. The comparator's delay no longer hinges on a ratio of
 load devices, so the coupling that holds the mismatch phase could be eased to a noise gain of 4.2,
@@ -106,26 +104,26 @@ and the integrator's input pair and mirror were made large for flicker noise.
 Idle fsw against the bank code from the model at each corner (lines), with the transistor runs on
 the extracted core: the model bench's idle run at the model's code (open) and cal at the
 calibrated code (filled). The
-band is the 276 to 324 kHz limit. From `make model-sweep` and doc/results/fsw_points.csv, on the
-parameter files and runs of the CI of 1928a32 (units of 77.4 um, before the wire loads); this
-landing's units put every corner's curve about 1.2 % higher, which was not plotted again.
+band is the 276 to 324 kHz limit. From `make model-sweep` (2026-12-25) and
+doc/results/fsw_points.csv, on the parameter files and runs of the CI of 67a956a.
 
 ![efficiency against index](efficiency.png)
 
-Efficiency against static modulation index on the extracted core at tt and slow_hot (`make
-eff-sweep`, 2026-12-24, on the previous landing's circuits: the first comparator, c = 2.3 and
-the first integrator; the sweep was not run again). At 0.9 at tt and at 0.75 and 0.9 at slow_hot the loop stops switching.
-Those inputs put two to three times full scale across the bridge as DC.
+Efficiency against static modulation index on the extracted core at tt and slow_hot (the
+command of `make eff-sweep`, 2026-12-25, on the circuits of 67a956a; doc/results/eff_sweep.log).
+At 0.75 and 0.9 the loop stops switching at both corners: those inputs put two to three times
+full scale across the bridge as DC. At 0.1 the efficiency is 52.7 and 48.4 %, where the idle
+current of the low-noise integrator is a larger share of the supply power.
 
 ![THD against level](thd_level.png)
 
-THD of a 1 kHz tone against level from the model at each corner (`make model-sweep`, 2026-12-24,
-on the parameter files of the CI run). It rises smoothly with level, from 0.0001 to 0.0015 % at
+THD of a 1 kHz tone against level from the model at each corner (`make model-sweep`, 2026-12-25,
+on the parameter files of the CI of 67a956a). It rises smoothly with level, from 0.0001 to 0.0015 % at
 -40 and -30 dBFS to 0.0030 to 0.0070 % at -1 dBFS, slow_hot highest.
 
 ![offset over mismatch](offset.png)
 
-Output offset over the 30 mismatch samples at slow_cold (CI run of 2026-12-24, commit 1928a32).
+Output offset over the 30 mismatch samples at slow_cold (CI run of 2026-12-25, commit 67a956a).
 
 ![dead time](dead_time.png)
 

@@ -458,6 +458,13 @@ its edge times back.
 - With the clamps and the per-finger leg the runs at tt for 0.75 complete (92.9 %), where the first
   run stopped with 'timestep too small' on outp. At 0.9 at tt and at 0.75 and 0.9 at slow_hot the
   loop still stops switching, as before.
+- Third run (the command of make eff-sweep on the circuits of 67a956a, 2026-12-25): at 0.75 at tt
+  the loop now stops switching too (no edges after 90 us, the run complete), where the second run
+  read 92.9 %; the eased coupling and the rescaled loop are what changed between them, and the
+  cause was not traced further, since 0.75 puts about 2.5 times full scale across the bridge as
+  DC and no row asks for it. At 0.5 the sweep reads the CI's 90.98 and 88.87 %; at 0.1 52.7 and
+  48.4 % (59.1 and 55.0 % before): at tt the supply power rose by 0.66 mW for the same 3.25 mW
+  out, the idle current's rise of 0.20 mA with the low-noise integrator at 3.3 V.
 
 ## Centred trim (tb/cal_ctrl_tb.sv, rtl/cal_ctrl.sv, cal; signoff sim, 2026-12-24)
 - Every trim landed 0.6 to 3.8 % below 300 kHz (CI: 290.83 to 295.03 kHz) and slow_hot sat at code
@@ -685,4 +692,15 @@ its edge times back.
   time-out, and make cal-ramp had already timed out at slow_cold and slow_cold_high with ten runs
   side by side. Fix: the cal bench's time-out at 90 min (cal_tone's at 60). An mc sample took
   234,243 to 244,553 iterations, as before, but 1,234 to 1,316 s of analysis against 529 s for
-  sample 1 in the CI of 1928a32: the machine ran slower per iteration in this session.
+  sample 1 in the CI of 1928a32: the machine ran slower per iteration in this session. Run again
+  with the 90 min time-out, eight runs side by side (signoff sim, 2026-12-25), slow_cold and
+  slow_cold_high finished in 2,012 and 1,969 s of analysis (576,761 and 558,648 iterations):
+  code 2, 301.05 and 299.27 kHz.
+- The hand-in CI run of 94b774e failed after 7,185 s: at slow_cold the model bench's command
+  had not finished after its 15 min time-out, so the rows thd_stretch and noise had no value
+  there (the part of that run's output on record names no other failure). The whole-driver idle
+  run inside the bench is its cost: alone on a quiet machine the bench took 561 s at slow_cold,
+  481 s of it that run (172,302 iterations; signoff sim, 2026-12-25), and with eight runs side by
+  side on a machine slower per iteration it passes 15 min. Fix: the model bench's time-out at
+  45 min. In the CI of 67a956a the same run took 690 s of analysis there, and the bench read
+  22.58 uV and 0.00447 %, within the stretch rows.
