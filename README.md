@@ -30,16 +30,16 @@ The picture is made by layout/core_png.py from the GDS that layout/core.py draws
 ## Results
 
 Every figure below names its run. "CI" is the clean-clone `bash .ci/run` of commit 67a956a
-(2026-12-25, 05:57 to 07:54, empty HOME, shared/ beside the clone, 8 cores), which ran `signoff
-run` on both configurations to SIGNOFF PASS; its figures are in doc/results/signoff_values.csv
-and were read from its build folder (build/signoff/backphasedriver/spec). Its circuits, logic and
-benches are those of 94b774e, whose hand-in CI run failed on the model bench's time-out at
-slow_cold (design notes, Time-outs). "CI of 1928a32" is the previous landing's clean-clone run.
-Runs named "signoff sim" were made on 2026-12-24 and 25 at one thread a run. Whole-driver
-benches run the core extracted (C only, fingers merged, the leg one kit instance a finger, the
-clamps' lines put back) in both polarities; the integrator, feedback pole, bias and level
-shifter are schematics, with wire loads estimated on the floorplan (datasheet, Layout). INP and INN come through 100 ohm each and VCM through 10 ohm with 100 nF at the pin, a
-codec's outputs (harness.inc).
+(2026-12-25, 05:57 to 07:54, empty HOME, shared/ beside the clone, 8 cores), which ran `signoff run`
+on both configurations to SIGNOFF PASS; its figures are in doc/results/signoff_values.csv and were
+read from its build folder (build/signoff/backphasedriver/spec). Its circuits, logic and benches are
+those of 94b774e, whose hand-in CI run failed on the model bench's time-out at slow_cold (design
+notes, Time-outs). "CI of 1928a32" is the previous landing's clean-clone run. Runs named "signoff
+sim" were made on 2026-12-24 and 25 at one thread a run. Whole-driver benches run the core extracted
+(C only, fingers merged, the leg one kit instance a finger, the clamps' lines put back) in both
+polarities; the integrator, feedback pole, bias and level shifter are schematics, with wire loads
+estimated on the floorplan (datasheet, Layout). INP and INN come through 100 ohm each and VCM
+through 10 ohm with 100 nF at the pin, a codec's outputs (harness.inc).
 
 | Corner | code chosen | cal time, us (release at 20 / 5 us) | trimmed fsw, kHz | idle, mA | vmax in cal, V |
 |---|---|---|---|---|---|
@@ -88,8 +88,8 @@ and the 5 % of the lock test) and an offset of at most 3.14 mV (sample 14, limit
 | 10 | 273.48 | 1.27 | 0.89 | 20 | 271.39 | 0.84 | 1.24 | 30 | 272.59 | 0.58 | 0.75 |
 
 The crossings (tests/crossings.toml, outside CI; `signoff sim tests/crossings.toml cal` at each as
-`make crossings` runs it, 2026-12-25, on this landing's circuits): calibration holds the trimmed fsw inside the 294 to 306 kHz of the fsw_trim
-row at every one.
+`make crossings` runs it, 2026-12-25, on this landing's circuits): calibration holds the trimmed fsw
+inside the 294 to 306 kHz of the fsw_trim row at every one.
 
 | Crossing | code chosen | cal time, us | trimmed fsw, kHz | idle, mA | vmax cal, V |
 |---|---|---|---|---|---|

@@ -117,8 +117,8 @@ current of the low-noise integrator is a larger share of the supply power.
 
 ![THD against level](thd_level.png)
 
-THD of a 1 kHz tone against level from the model at each corner (`make model-sweep`, 2026-12-25,
-on the parameter files of the CI of 67a956a). It rises smoothly with level, from 0.0001 to 0.0015 % at
+THD of a 1 kHz tone against level from the model at each corner (`make model-sweep`, 2026-12-25, on
+the parameter files of the CI of 67a956a). It rises smoothly with level, from 0.0001 to 0.0015 % at
 -40 and -30 dBFS to 0.0030 to 0.0070 % at -1 dBFS, slow_hot highest.
 
 ![offset over mismatch](offset.png)
