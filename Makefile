@@ -84,19 +84,15 @@ eff-sweep: all
 crossings: all
 	signoff sim tests/crossings.toml cal --corner $(CROSSINGS) -j $(JOBS) --out run/crossings
 
-# cal-ibias and cal-reset name the bench's own ramp and release: without them signoff sim also
-# crosses each parameter with the `at` values of the cal rows (the early release, the slow ramp)
-USUAL := --at t_ramp=10u --at t_release=20u
-
 cal-ibias: all
-	$(SIM) cal --corner slow_hot,fast_cold --at ibias_scale=0.9,1.2 $(USUAL) --samples 0 -j $(JOBS) --out run/cal-ibias
+	$(SIM) cal --corner slow_hot,fast_cold --at ibias_scale=0.9,1.2 --samples 0 -j $(JOBS) --out run/cal-ibias
 
 cal-ramp: all
 	$(SIM) cal --corner slow_cold,fast_cold --at t_ramp=100u --at t_release=110u --samples 0 -j $(JOBS) --out run/cal-ramp
 	signoff sim tests/crossings.toml cal --corner $(CROSSINGS) --at t_ramp=100u --at t_release=110u -j $(JOBS) --out run/cal-ramp-crossings
 
 cal-reset: all
-	$(SIM) cal --corner tt --at t_reset2=150u $(USUAL) --samples 0 --out run/cal-reset
+	$(SIM) cal --corner tt --at t_reset2=150u --samples 0 --out run/cal-reset
 
 model-sweep: venv
 	$(PY) -m backphasedriver.plots sweep
@@ -107,12 +103,22 @@ plots: venv
 flow:
 	flow/run.sh
 
+# The configurations run at once, so that signoff/release.toml's long cal runs share the machine
+# with the mismatch samples instead of ending the run alone: release and core take two runs at a
+# time, backphasedriver one a core. Each one's output is printed whole when it ends.
 test: all
 	$(PY) -m pytest -q tests
 	$(MAKE) --no-print-directory test-cal_ctrl
+	@mkdir -p build/test; pids=(); \
 	for config in $(CONFIGS); do \
-	  /usr/bin/time -f "$$config: %e s wall, %U s user, %S s system" signoff run $$config -j $(JOBS) || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  case $$name in release|core) jobs=2 ;; *) jobs=$(JOBS) ;; esac; \
+	  echo "== signoff run $$config -j $$jobs: started $$(date -u +%H:%M:%S)"; \
+	  ( /usr/bin/time -f "$$config: %e s wall, %U s user, %S s system" \
+	      signoff run $$config -j $$jobs > build/test/$$name.log 2>&1; \
+	    status=$$?; flock build/test/print.lock cat build/test/$$name.log; exit $$status ) & pids+=($$!); \
+	done; \
+	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; exit $$status
 	@echo "== signoff/pending: every figure not met yet and every part not built yet"
 	@cat signoff/pending
 

@@ -3,7 +3,7 @@ cal: the whole driver calibrated by cal_ctrl (d_cosim), idle after done
 .param vdd=3.3 vddd=1.2
 .param t_release=20u
 .param t_reset2=1
-* the run ends 240 us after the release (260 us for the usual release at 20 us, or earlier)
+* at most 240 us after the release (260 us for the usual release at 20 us, or earlier)
 .param tstop={t_reset2 < 1 ? t_reset2 + 212u : (t_release > 20u ? t_release + 240u : 260u)}
 .param ibias_scale=1
 .csparam vddd={vddd}
@@ -23,7 +23,20 @@ Vrst rst_n 0 PWL(0 0 {t_release} 0 {t_release + 10n} {vddd}
 
 .control
 save v(vdd) v(vcm) i(vvdd) i(vvcm) v(outp) v(outn) v(la) v(lm) v(lb) v(done) v(rst_n) v(hold) v(code3) v(code2) v(code1) v(code0) v(xdut.xp.xf.f) v(xdut.xn.xf.f) v(sense) v(xdut.xp.xc.gp) v(xdut.xp.xc.gn) v(xdut.xn.xc.gp) v(xdut.xn.xc.gn) v(tick) v(k10) v(k9) v(k8) v(k7) v(k6) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0)
+* the run stops 100 us after DONE (50 us of settling, then ten periods or more for the idle
+* figures), and runs on to tstop where DONE never rises or a second reset follows
+if t_reset2 gt tstop
+  stop when v(done) > 0.9
+end
 tran 20n $&tstop
+let t_now = time[length(time) - 1]
+let at_done = (t_now lt tstop - 1u) * (v(done)[length(time) - 1] gt 0.9)
+if at_done
+  delete all
+  let t_end = t_now + 100u
+  stop when time > $&t_end
+  resume
+end
 rusage trantime traniter tranpoints
 
 * sentinels: a missing done shows as a negative time

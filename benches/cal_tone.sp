@@ -17,7 +17,17 @@ Vrst rst_n 0 PWL(0 0 {t_release} 0 {t_release + 10n} {vddd})
 .include cal_logic.inc
 .control
 save v(vdd) v(vcm) v(inp) v(inn) v(outp) v(outn) v(done) v(rst_n) v(hold) v(code3) v(code2) v(code1) v(code0) v(xdut.xp.xf.f) v(xdut.xn.xf.f) v(sense) v(tick) v(k10) v(k9) v(k8) v(k7) v(k6) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0)
+* the code is final at DONE, so the run stops 5 us after it, or at tstop where DONE never rises
+stop when v(done) > 0.9
 tran 20n $&tstop
+let t_now = time[length(time) - 1]
+let at_done = (t_now lt tstop - 1u) * (v(done)[length(time) - 1] gt 0.9)
+if at_done
+  delete all
+  let t_end = t_now + 5u
+  stop when time > $&t_end
+  resume
+end
 rusage trantime traniter tranpoints
 
 * sentinels: a missing done shows as a negative time
