@@ -103,20 +103,22 @@ plots: venv
 flow:
 	flow/run.sh
 
-# The configurations run at once, so that signoff/release.toml's long cal runs share the machine
-# with the mismatch samples instead of ending the run alone: release and core take two runs at a
-# time, backphasedriver one a core. Each one's output is printed whole when it ends.
+# The unit tests, the logic testbench and the configurations run at once, so that
+# signoff/release.toml's long cal runs share the machine with the mismatch samples instead of
+# ending the run alone: release and core take two runs at a time, backphasedriver one a core.
+# Each one's output is printed whole when it ends.
 test: all
-	$(PY) -m pytest -q tests
-	$(MAKE) --no-print-directory test-cal_ctrl
 	@mkdir -p build/test; pids=(); \
+	start() { name=$$1; shift; echo "== $$name: started $$(date -u +%H:%M:%S)"; \
+	  ( "$$@" > build/test/$$name.log 2>&1; status=$$?; \
+	    flock build/test/print.lock cat build/test/$$name.log; exit $$status ) & pids+=($$!); }; \
+	start pytest $(PY) -m pytest -q tests; \
+	start test-cal_ctrl $(MAKE) --no-print-directory test-cal_ctrl; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  case $$name in release|core) jobs=2 ;; *) jobs=$(JOBS) ;; esac; \
-	  echo "== signoff run $$config -j $$jobs: started $$(date -u +%H:%M:%S)"; \
-	  ( /usr/bin/time -f "$$config: %e s wall, %U s user, %S s system" \
-	      signoff run $$config -j $$jobs > build/test/$$name.log 2>&1; \
-	    status=$$?; flock build/test/print.lock cat build/test/$$name.log; exit $$status ) & pids+=($$!); \
+	  start $$name /usr/bin/time -f "$$config: %e s wall, %U s user, %S s system" \
+	    signoff run $$config -j $$jobs; \
 	done; \
 	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; exit $$status
 	@echo "== signoff/pending: every figure not met yet and every part not built yet"

@@ -8,11 +8,11 @@ Vinn inn vcm 0
 
 * phase and offset settle last: at slow_cold the worst samples read within 0.03 % and 0.08 mV of
 * their 170 us values by 140 us, so the run ends there and the final ten periods are judged
-* the step cap is 5 ns, since a longer step can run into a comparator edge that newton does not
-* finish, and ngspice then names ibias, the first node in its list that no source holds
+* the step cap is 10 ns: with 20 ns the phase of samples 1, 6 and 14 read 0.03 to 0.08 % below
+* its value at 5 ns
 .control
 save v(vdd) v(vcm) i(vvdd) i(vvcm) v(outp) v(outn) v(la) v(lm) v(lb)
-tran 5n 140u
+tran 10n 140u
 rusage trantime traniter tranpoints
 write mc.raw v(vdd) v(vcm) i(vvdd) i(vvcm) v(outp) v(outn) v(la) v(lm) v(lb)
 .endc

@@ -11,15 +11,17 @@ build/cal_ctrl/cal_ctrl.vvp: rtl/cal_ctrl_cosim.v $(CAL_CTRL_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s cal_ctrl_cosim -o $@ rtl/cal_ctrl_cosim.v $(CAL_CTRL_RTL)
 
-build/cal_ctrl/cal_ctrl_tb.vvp: tb/cal_ctrl_tb.sv $(CAL_CTRL_RTL)
+# test-cal_ctrl keeps a folder of its own: make test runs it beside signoff's logic bench, which
+# builds the testbenches afresh in build/cal_ctrl
+build/cal_ctrl/test/cal_ctrl_tb.vvp: tb/cal_ctrl_tb.sv $(CAL_CTRL_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s cal_ctrl_tb -o $@ tb/cal_ctrl_tb.sv $(CAL_CTRL_RTL)
 
 .PHONY: test-cal_ctrl
-test-cal_ctrl: build/cal_ctrl/cal_ctrl_tb.vvp build/cal_ctrl/cal_ctrl.vvp
-	@$(VVP) -n build/cal_ctrl/cal_ctrl_tb.vvp > build/cal_ctrl/cal_ctrl_tb.log 2>&1; \
-	  status=$$?; cat build/cal_ctrl/cal_ctrl_tb.log; \
-	  tail -n 3 build/cal_ctrl/cal_ctrl_tb.log | grep -Eq '^[1-9][0-9]* passed, 0 failed$$' && [ $$status -eq 0 ]
+test-cal_ctrl: build/cal_ctrl/test/cal_ctrl_tb.vvp build/cal_ctrl/cal_ctrl.vvp
+	@$(VVP) -n build/cal_ctrl/test/cal_ctrl_tb.vvp > build/cal_ctrl/test/cal_ctrl_tb.log 2>&1; \
+	  status=$$?; cat build/cal_ctrl/test/cal_ctrl_tb.log; \
+	  tail -n 3 build/cal_ctrl/test/cal_ctrl_tb.log | grep -Eq '^[1-9][0-9]* passed, 0 failed$$' && [ $$status -eq 0 ]
 
 # logic-bench prints failures = N over both testbenches, built afresh from the sources. A
 # testbench that does not close with its tally line (a crash, a time-out, a failed build) counts
