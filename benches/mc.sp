@@ -8,11 +8,11 @@ Vinn inn vcm 0
 
 * phase and offset settle last: at slow_cold the worst samples read within 0.03 % and 0.08 mV of
 * their 170 us values by 140 us, so the run ends there and the final ten periods are judged
-* the step cap is 10 ns: with 20 ns the phase of samples 1, 6 and 14 read 0.03 to 0.08 % below
-* its value at 5 ns
+* the step cap stays 5 ns: at 10 ns the phase between the polarities read up to 0.14 % lower
+* over the 30 samples, and at 20 ns up to 0.08 % lower in the three tried
 .control
 save v(vdd) v(vcm) i(vvdd) i(vvcm) v(outp) v(outn) v(la) v(lm) v(lb)
-tran 10n 140u
+tran 5n 140u
 rusage trantime traniter tranpoints
 write mc.raw v(vdd) v(vcm) i(vvdd) i(vvcm) v(outp) v(outn) v(la) v(lm) v(lb)
 .endc

@@ -11,7 +11,9 @@ Y6) and the revised plan read again (R26 to R31). The rows Y5, R27 and R28 give 
 landing that rebuilt the comparator and eased the coupling, whose clean-clone CI run is of commit
 1928a32. The landing that centred the trim was measured a fifth time (Z1 to Z5); those rows and
 R30 give the runs of the landing that holds the trim under drift at reset release, with codec
-source impedances and estimated wire loads, whose clean-clone CI run is of commit 67a956a. Every finding below held for the plan as it then stood. The table gives the failing case,
+source impedances and estimated wire loads, whose clean-clone CI run is of commit 67a956a; the
+CI of ed29890 ran the same circuits with cal stopped after DONE and three configurations at once
+(R30). Every finding below held for the plan as it then stood. The table gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it.
 
 Severity is high where a binding row fails or the part can misbehave in use, medium where a row is
@@ -161,7 +163,8 @@ clean-clone run of commit 8a1614b.
      - mc at tt, 20 ns against 2 ns on the same cells: 342.39 against 342.47 kHz (0.02 %), idle
        0.5638 against 0.5640 mA. Two mismatch samples at slow_cold, 10 ns against 5 ns: fsw within
        0.04 %, offset within 0.03 mV (design notes). mc's cap is 5 ns since 2026-12-23: at 10 ns
-       one sample in 30 stopped on a Newton failure at ibias.
+       one sample in 30 stopped on a Newton failure at ibias. With the plain-diode comparator
+       (2026-12-25) 10 and 20 ns ran, but read the phase up to 0.08 % lower, so 5 ns stays.
    * - R16
      - Keeping a bit while the count is at most 256 ends at the largest code at or above 300 kHz,
        so slow corners' steep steps trim to 321 to 327 kHz.
@@ -550,13 +553,18 @@ clean-clone run of commit 8a1614b.
      - CI's wall time varies by a third between runs of the same simulations.
      - low
      - The README counts the iterations of one mc sample at slow_cold and the CPU-minutes of each
-       configuration, which make test measures with GNU time.
-     - CI of 67a956a: an mc sample at slow_cold, code 6, takes 222,990 to 248,374 iterations
-       (228,028 to 251,002 in the CI of 1928a32); backphasedriver 771.7 and core 5.7
-       CPU-minutes, 117.0 min of wall time, against 271 CPU-minutes for c20ca05 and 429.8 for
-       1928a32, so the 10 % aim is missed (run_budget, pending). The ramp rows' two cal runs are
-       9 % of its 12.62 million iterations; the rest of the rise is the machine's time per
-       iteration.
+       configuration, which make test measures with GNU time. After the hand-in run of 6401edc
+       passed 120 min on a machine slower per iteration, the cal and cal_tone runs stop after
+       DONE, and the rows whose long runs came last in signoff's order stand in
+       signoff/release.toml, which make test runs beside the other configurations, with the unit
+       tests and the logic testbench (design notes, CI's wall time).
+     - CI of ed29890: an mc sample at slow_cold, code 6, takes 222,990 to 248,374 iterations, as
+       in the CI of 67a956a; 100.6 min of wall time and 742.3 CPU-minutes (backphasedriver 659.5,
+       release 70.9, core 7.5) against 117.0 min and 780.8 for 67a956a and 271 CPU-minutes for
+       c20ca05, so the 10 % aim is missed (run_budget, pending). 11.84 million iterations against
+       12.62; the rest of the rise since c20ca05 is the machine's time per iteration. The
+       clean-clone run of d753c1b, with the unit tests and the logic testbench beside the
+       configurations and mc at a 10 ns cap since returned to 5 ns, took 87.7 min.
    * - R31
      - One threshold centres one code, and a pair of counts that includes the changed-code count
        reads 2 to 3 cycles low.
@@ -578,8 +586,9 @@ clean-clone run of commit 8a1614b.
        right. The logic testbench's loop drifts at release by 2 or 5 % of either sign relaxing
        with 5, 15 or 50 us, swept with f0.
      - fsw_trim_ramp and cal_time_ramp, the project's rows (100 us ramp, release at 110 us, tt
-       and slow_hot): code 6, 298.99 kHz in 73.59 us at tt and code 0, 299.12 kHz in 84.01 us
-       at slow_hot (CI of 67a956a, as in signoff sim); make cal-ramp at slow_cold, fast_cold and the four crossings
+       and slow_hot, in signoff/release.toml): code 6, 298.99 kHz in 73.59 us at tt and code 0,
+       299.11 kHz in 84.01 us at slow_hot (CI of ed29890; 299.12 kHz in the CI of 67a956a, whose
+       run went on to 350 us); make cal-ramp at slow_cold, fast_cold and the four crossings
        (README). Logic bench: every drift sweep within 5 % over 5 us and 2 % over 15 us holds,
        the slower ones list their misses; six one-line RTL faults each fail it (design notes).
    * - Z2

@@ -29,17 +29,22 @@ The picture is made by layout/core_png.py from the GDS that layout/core.py draws
 
 ## Results
 
-Every figure below names its run. "CI" is the clean-clone `bash .ci/run` of commit 67a956a
-(2026-12-25, 05:57 to 07:54, empty HOME, shared/ beside the clone, 8 cores), which ran `signoff run`
-on both configurations to SIGNOFF PASS; its figures are in doc/results/signoff_values.csv and were
-read from its build folder (build/signoff/backphasedriver/spec). Its circuits, logic and benches are
-those of 94b774e, whose hand-in CI run failed on the model bench's time-out at slow_cold (design
-notes, Time-outs). "CI of 1928a32" is the previous landing's clean-clone run. Runs named "signoff
-sim" were made on 2026-12-24 and 25 at one thread a run. Whole-driver benches run the core extracted
-(C only, fingers merged, the leg one kit instance a finger, the clamps' lines put back) in both
-polarities; the integrator, feedback pole, bias and level shifter are schematics, with wire loads
-estimated on the floorplan (datasheet, Layout). INP and INN come through 100 ohm each and VCM
-through 10 ohm with 100 nF at the pin, a codec's outputs (harness.inc).
+Every figure below names its run. "CI" is the clean-clone `bash .ci/run` of commit ed29890
+(2026-12-25, 12:31 to 14:12, empty HOME, shared/ beside the clone, 8 cores), which ran `signoff run`
+on the three configurations at once, each to SIGNOFF PASS; its figures are in
+doc/results/signoff_values.csv and release_values.csv, read from its build folder
+(build/signoff/*/spec). Its circuits, logic and benches are those of the final commit, whose
+Makefile also runs the unit tests and the logic testbench beside the configurations: a clean-clone
+run of d753c1b, which also ran mc at a 10 ns step cap, passed with SIGNOFF PASS for the three
+configurations in 87.7 min (design notes, CI's wall time). The circuits and logic are those of
+67a956a, whose clean-clone run gave the same figures but for cal's trimmed fsw, which moved by at
+most 0.015 kHz now that cal stops 100 us after DONE. "CI of 1928a32" is the previous landing's
+clean-clone run. Runs named "signoff sim" were made on 2026-12-24 and 25 at one thread a run, those
+of cal before its runs stopped after DONE. Whole-driver benches run the core extracted (C only,
+fingers merged, the leg one kit instance a finger, the clamps' lines put back) in both polarities;
+the integrator, feedback pole, bias and level shifter are schematics, with wire loads estimated on
+the floorplan (datasheet, Layout). INP and INN come through 100 ohm each and VCM through 10 ohm with
+100 nF at the pin, a codec's outputs (harness.inc).
 
 | Corner | code chosen | cal time, us (release at 20 / 5 us) | trimmed fsw, kHz | idle, mA | vmax in cal, V |
 |---|---|---|---|---|---|
@@ -109,9 +114,10 @@ On this landing's circuits (signoff sim, 2026-12-25, outside CI): a second reset
 298.99 kHz and locked. Calibration against the bias current (`make cal-ibias`): at slow_hot 9 and
 12 uA end at codes 0 and 1 and 291.24 and 303.92 kHz, at fast_cold at codes 12 and 15 and 298.17
 and 307.49 kHz, in 67.97 to 118.69 us. The aimed 284 to 314 kHz holds from 9 to 12 uA, with
-slow_hot on the bank's low end from 10 uA down and fast_cold on its high end at 12 uA. The same
-command, before the Makefile named the usual ramp and release, also ran slow_hot with the release
-at 5 us: 128.02 and 117.08 us at 9 and 12 uA, codes 0 and 1, within the 150 us of cal_time_early.
+slow_hot on the bank's low end from 10 uA down and fast_cold on its high end at 12 uA. A first
+run of the command, while cal_time_early still stood in signoff/backphasedriver.toml, also crossed
+the release at 5 us: at slow_hot 128.02 and 117.08 us at 9 and 12 uA, codes 0 and 1, within the
+150 us of cal_time_early.
 
 Calibration after a slow supply ramp (supplies, VCM and IBIAS ramped over 100 us, reset released
 at 110 us, while the loop's period still settles through the feedback pole; design notes). tt and
@@ -124,7 +130,7 @@ had ended (design notes, Time-outs).
 | Corner | code chosen | cal time after the release at 110 us, us | trimmed fsw, kHz | locked |
 |---|---|---|---|---|
 | tt | 6 | 73.59 | 298.99 | 1 |
-| slow_hot | 0 | 84.01 | 299.12 | 1 |
+| slow_hot | 0 | 84.01 | 299.11 | 1 |
 | slow_cold | 2 | 92.44 | 301.05 | 1 |
 | fast_cold | 14 | 56.40 | 296.86 | 1 |
 | slow_cold_high | 2 | 86.87 | 299.27 | 1 |
@@ -183,18 +189,21 @@ deg), the dead-time capacitor dropped from the gate driver and the layout (dead_
 fast_cold), via cuts of 0.16 um in the core's layout (DRC, Via1 width) and a watchdog that never
 fires (logic_bench: 27 failed checks); each was caught.
 
-Run cost (CI, GNU time of each configuration): 117.0 min of wall time and 780.8 CPU-minutes in
-all (user and system), backphasedriver 771.7 and core 5.7, against the 271 of c20ca05 and the
-429.8 of the CI of 1928a32 (62.9 min): the 10 % aim stays missed (run_budget on the pending
-list). Counted in ngspice iterations (rusage traniter), the benches took 12.62 million: mc 7.11
-(222,990 to 248,374 a sample, as in the CI of 1928a32, 228,028 to 251,002), cal 3.41, eff 1.05,
-model 0.67 and cal_tone 0.37 million. This landing adds the two 350 us cal runs of the ramp rows,
-559,112 at tt and 593,578 at slow_hot (9 % of the iterations, 50.8 CPU-minutes of analysis here);
-a 260 us cal run takes 434,987 to 490,297. The rest of the rise is the machine's rate: an mc
-sample ran 3.9 ms an iteration here (8 runs side by side), against about 2.2 ms in the CI of
-1928a32, and the model's slow_cold idle run 2.8 ms alone on the quiet machine (signoff sim). The
-ramp runs start last in signoff's order (07:22 and 07:24) and end the run alone (07:50); the
-source impedances and wire loads did not change the iterations of a sample.
+Run cost (CI, GNU time of each configuration, the three run at once): 100.6 min of wall time for
+the whole of .ci/run and 742.3 CPU-minutes (user and system), backphasedriver 659.5 (96.1 min),
+release 70.9 (49.6 min) and core 7.5 (6.9 min), against 117.0 min and 780.8 CPU-minutes for the CI
+of 67a956a, whose simulations differed only in running cal and cal_tone on after DONE. The 10 % aim
+over the 271 CPU-minutes of c20ca05 stays missed (run_budget on the pending list). Counted in
+ngspice iterations (rusage traniter), the benches took 11.84 million against 12.62: mc 7.11
+(222,990 to 248,374 a sample, unchanged), cal 2.81 (373,401 to 414,089 for each usual run against
+434,987 to 490,297, 427,734 and 429,193 for the ramp runs against 559,112 and 593,578, 376,935 for
+the early release), eff 1.05, model 0.67 and cal_tone 0.20 against 0.37. The rest of the cost is
+the machine's rate: an mc sample ran 5.1 ms an iteration with ten runs side by side, against 3.9 ms
+with eight in the CI of 67a956a and about 2.2 ms in the CI of 1928a32, and sample 1's deck ran 3.1
+to 3.4 ms alone (design notes, CI's wall time). The final commit's Makefile starts the
+configurations 1 min into .ci/run instead of 4.5, with the unit tests and the logic testbench
+beside them; its clean-clone run (d753c1b, with mc at a 10 ns cap that the final commit returns
+to 5 ns) took 87.7 min and 666.6 CPU-minutes (backphasedriver 586.3, release 69.1, core 6.9).
 
 ## Commands
 
@@ -210,7 +219,7 @@ source impedances and wire loads did not change the iterations of a sample.
 | `make plots` | the datasheet's curves (doc/*.png) from the figures committed in doc/results |
 | `make flow` | cal_ctrl through the stock OpenROAD flow on sg13g2_stdcell, routed, printing violations and the worst slack |
 | `make core` | draws the core, runs signoff/core.toml (DRC, LVS, extraction, dead time) and reruns cal and eff with the extracted core |
-| `make test` | unit tests, the cal_ctrl testbench, `signoff run` on each configuration in signoff/, and the pending list (what CI runs) |
+| `make test` | unit tests, the cal_ctrl testbench, `signoff run` on the three configurations in signoff/ at once, and the pending list (what CI runs) |
 | `.venv/bin/python -m backphasedriver.model --index 0.5 --tone 1000` | THD of a 1 kHz tone at -6 dBFS and the A-weighted output noise (a .noise estimate), from the model at tt (`--params` names another corner's file, `--fsw` and `--lock` give idle fsw and the lock range) |
 | `.venv/bin/python -m backphasedriver.fsw run/typ.raw --settle-us 50` | switching frequency, duty cycle, gap and phase, offset, supply current and the leg's peak voltage, from edge times after DONE plus 50 us (efficiency only where the load carries a signal) |
 | `signoff sim signoff/backphasedriver.toml BENCH --corner C` | one bench at one corner |
@@ -227,4 +236,8 @@ with the IHP SG13G2 kit in $PDK_ROOT, Python 3 with venv (numpy, scipy, spicelib
 pytest from PyPI), and `signoff`, the project's sign-off command, which also runs Magic and netgen
 for the core's extraction and LVS. Only the last line of `signoff run`, SIGNOFF PASS, is a
 sign-off; SIGNOFF OPEN means that everything that failed is on the pending list
-(signoff/pending), which `make test` prints.
+(signoff/pending), which `make test` prints. There are three configurations:
+signoff/backphasedriver.toml holds the specification's locked rows and the project's own rows on
+the whole driver, signoff/release.toml the project's rows on calibration from a slow supply ramp,
+from a release halfway up the ramp and with a tone at release, and signoff/core.toml the drawn
+core. `make test` runs them at once and prints each one's output when it ends.

@@ -56,15 +56,15 @@ same circuits (`make cal-ibias`, signoff sim, 2026-12-25).
 
 RST_N may be released as early as halfway up the supply ramp, since the search waits for the
 loop's first edges. With RST_N released at 5 us, calibration ends 133.23 us after the release at
-slow_hot (cal_time_early, CI of 67a956a).
+slow_hot (cal_time_early, CI of ed29890).
 
 ## Results
 
-Every row comes from the clean-clone CI run of commit 67a956a (2026-12-25, both configurations
-SIGNOFF PASS; doc/results/signoff_values.csv). Views: X is a transistor run with the core
-extracted (C only, both polarities) and the other analog blocks as schematics, S is a schematic
-run, M is the model with its parameters from block benches at the same corner, L is the logic in
-Icarus or its routed netlist.
+Every row comes from the clean-clone CI run of commit ed29890 (2026-12-25, the three configurations
+SIGNOFF PASS; doc/results/signoff_values.csv and release_values.csv). Views: X is a transistor run
+with the core extracted (C only, both polarities) and the other analog blocks as schematics, S is a
+schematic run, M is the model with its parameters from block benches at the same corner, L is the
+logic in Icarus or its routed netlist.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | View |
 |---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ Icarus or its routed netlist.
 | Code chosen | | 6 | 2 | 0 | 14 | X |
 | Calibration time after reset release at 20 us, us | <= 150 | 109.53 | 122.39 | 118.23 | 103.69 | X |
 | Calibration time after reset release at 5 us, us | <= 150 | | | 133.23 | | X |
-| Calibration after a 100 us ramp, release at 110 us: fsw, kHz / time, us | 294 to 306 / <= 150 | 298.99 / 73.59 | | 299.12 / 84.01 | | X |
+| Calibration after a 100 us ramp, release at 110 us: fsw, kHz / time, us | 294 to 306 / <= 150 | 298.99 / 73.59 | | 299.11 / 84.01 | | X |
 | Idle supply current, logic excluded, mA | <= 1.0 at tt | 0.829 | 0.725 | 0.806 | 0.818 | X |
 | Starts, calibrates and locks in phase | 1 | 1 | 1 | 1 | 1 | X |
 | Efficiency at a static index of 0.5, % | >= 80 | 90.98 | 90.17 | 88.87 | 92.05 | X |

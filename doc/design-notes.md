@@ -704,3 +704,52 @@ its edge times back.
   side on a machine slower per iteration it passes 15 min. Fix: the model bench's time-out at
   45 min. In the CI of 67a956a the same run took 690 s of analysis there, and the bench read
   22.58 uV and 0.00447 %, within the stretch rows.
+
+## CI's wall time (ngspice on the CI's decks, signoff sim and clean-clone CI, 2026-12-25)
+- The hand-in CI run of 6401edc did not finish within its 7,200 s: the part of its output on record
+  ends inside backphasedriver's spec check. The clean-clone run of 67a956a, with the same
+  simulations, took 117.0 min here. Its iterations had not grown (an mc sample 222,990 to 248,374,
+  as in the CI of 1928a32), but the machine's rate had: sample 1's deck at slow_cold ran 3.1 to 3.4
+  ms an iteration alone over its first 12 to 60 us, and the same deck on 1928a32's circuits 3.67 ms,
+  against about 2.2 ms with eight runs side by side in the CI of 1928a32. The circuits did not make
+  the difference, and the source impedances and wire loads moved neither the iterations nor the
+  time of a 12 us run.
+- Where the time goes (callgrind over a 4 us run; rusage over 12 us): the PSP model's evaluation is
+  43 % of the instructions and its pow, exp and log about 15 % more; factoring the 2,117 equations
+  is a quarter of the analysis. In sample 1's last 40 us, 64 % of the 22,227 time points lie within
+  20 ns of an output edge (about 330 an edge, where the output swings 2.5 V in 0.2 ns with up to
+  264 mA from VDD), and 28 % far from the edges sit at the 5 ns cap.
+- Tried and not adopted, on the CI's decks of mc samples 1, 6, 14 and 27 and eff:
+  - mc at a 20 ns cap took 193,153 to 196,774 iterations against 230,193 to 237,300 in samples 1, 6
+    and 14, but read the phase 0.03 to 0.08 % lower (sample 1: 0.372 against 0.456 %; sample 14:
+    0.709 against 0.746 %) and fsw 0.04 to 0.07 % lower, so the phase row would read low.
+  - method = trap with the 20 ns cap stopped with 'timestep too small' on a clamp diode (dmain of
+    xdn1 or xdp1) in samples 6, 14 and 27, at 67 to 98 us, as trap stopped on sample 2 before.
+  - eff at a 20 ns cap in place of 10: efficiency within 0.003 %, 2 to 5 % fewer iterations.
+  - Shorter mc and eff runs, read on the CI's raw files of 67a956a cut short: at slow_cold an mc
+    sample's fsw still rises 0.1 % from 120 to 140 us and the worst phase reads 1.44 % at 125 us
+    against 1.49 % at 140 us; eff's efficiency moves 0.07 % from 130 to 140 us at slow_cold. Both
+    lengths stay.
+- Fix, in two parts. The cal and cal_tone decks stop after DONE (ngspice's stop and resume): cal
+  100 us after it, 50 us of settling and at least ten periods for the idle figures, cal_tone 5 us
+  after it, since only the code is read. A run whose DONE never rises, or that has a second reset,
+  runs to tstop as before. cal at tt: 373,401 iterations against 434,987, code 6 and 109.53 us as
+  before, 298.987 against 298.985 kHz and 0.829435 against 0.829493 mA; cal_tone at tt: 200,303
+  iterations, code 6. The four long runs (cal_tone, the early release and the two ramp runs) came
+  last in signoff's order, after the locked rows, and in the CI of 67a956a started 80 to 84 min in,
+  then ended the run with four or fewer runs active for 20 min. Their rows now stand in
+  signoff/release.toml, which make test runs beside backphasedriver and core.
+- Result: the clean-clone CI run of ed29890 (2026-12-25) passed with SIGNOFF PASS for the three
+  configurations in 100.6 min of wall time and 742.3 CPU-minutes, against 117.0 min and 780.8 for
+  67a956a; release ended 49.6 min in. cal chose the same codes in the same times at every corner,
+  and its trimmed fsw moved by at most 0.015 kHz (slow_hot after the ramp, 299.105 against 299.12
+  kHz). With ten runs side by side for the first 50 min an mc sample ran 5.1 ms an iteration.
+- mc at a 10 ns cap, in the clean-clone run of d753c1b: all 30 samples ran and locked, in 189,838
+  to 220,997 iterations (11 to 15 % fewer), but the phase read 0.02 to 0.14 % lower than at 5 ns
+  (sample 27, the worst: 1.445 against 1.487 %), the offset moved by -0.39 to +0.10 mV and the
+  largest gap rose from 0.022 to 0.037 %. The cap stays 5 ns, as in ed29890. That run took
+  87.7 min and 666.6 CPU-minutes (backphasedriver 586.3, release 69.1, core 6.9).
+- The unit tests and the logic testbench, about 3.5 min ahead of the configurations in the CI of
+  ed29890, run beside them from d753c1b on, the testbench in a folder of its own, since signoff's
+  logic bench builds the testbenches afresh in build/cal_ctrl. The configurations then started
+  1 min into .ci/run, against 4.5 min in the run of ed29890.
