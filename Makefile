@@ -106,14 +106,15 @@ flow:
 # The unit tests, the logic testbench and the configurations run at once, so that
 # signoff/release.toml's long cal runs share the machine with the mismatch samples instead of
 # ending the run alone: release and core take two runs at a time, backphasedriver one a core.
-# Each one's output is printed whole when it ends.
+# Each one's output is printed whole when it ends. The logic testbench is started as plain make,
+# since a recipe line naming $(MAKE) runs even under make -n, and this one runs signoff.
 test: all
 	@mkdir -p build/test; pids=(); \
 	start() { name=$$1; shift; echo "== $$name: started $$(date -u +%H:%M:%S)"; \
 	  ( "$$@" > build/test/$$name.log 2>&1; status=$$?; \
 	    flock build/test/print.lock cat build/test/$$name.log; exit $$status ) & pids+=($$!); }; \
 	start pytest $(PY) -m pytest -q tests; \
-	start test-cal_ctrl $(MAKE) --no-print-directory test-cal_ctrl; \
+	start test-cal_ctrl make --no-print-directory test-cal_ctrl; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  case $$name in release|core) jobs=2 ;; *) jobs=$(JOBS) ;; esac; \
