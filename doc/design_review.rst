@@ -13,8 +13,9 @@ landing that rebuilt the comparator and eased the coupling, whose clean-clone CI
 R30 give the runs of the landing that holds the trim under drift at reset release, with codec
 source impedances and estimated wire loads, whose clean-clone CI run is of commit 67a956a; the
 CI of ed29890 ran the same circuits with cal stopped after DONE and three configurations at once
-(R30). Every finding below held for the plan as it then stood. The table gives the failing case,
-its severity, the fix or the reason for none, and the test or run that covers it.
+(R30). Every finding below held for the plan as it then stood. Z6 corrects the datasheet's
+operating conditions. The table gives the failing case, its severity, the fix or the reason for
+none, and the test or run that covers it.
 
 Severity is high where a binding row fails or the part can misbehave in use, medium where a row is
 met without its margin or a budget is exceeded, and low where only a test or a record is missing.
@@ -351,12 +352,12 @@ clean-clone run of commit 8a1614b.
      - The search counts two periods at a time, back to back, keeps a bit on one count at or below
        the threshold, and puts each trial code out a quarter period after the edge, where a unit
        switched on steps F by little. The benches release RST_N at t_release; cal_early releases
-       it at 5 us.
-     - cal_time_early, the project's own row at slow_hot, where DONE comes last: 131.14 us in the
-       CI run of 2026-12-24, and 115.10 us at tt (signoff sim). cal_time_margin, the project's own
-       row of 135 us at every corner: 99.42, 105.26, 116.14 and 80.05 us at tt, slow_cold,
-       slow_hot and fast_cold (CI). The logic testbench passes 943 checks, with start-up cases
-       whose loop starts 15 and 30 us after release.
+       it at 5 us. The datasheet asks for RST_N to be released with VDD and VDDD in range (Z6).
+     - cal_time_early, the project's own row at slow_hot: 131.14 us in the CI run of 2026-12-24, and
+       115.10 us at tt (signoff sim). DONE comes last at slow_cold, where this release fails the
+       limit. cal_time_margin, the project's own row of 135 us at every corner: 99.42, 105.26,
+       116.14 and 80.05 us at tt, slow_cold, slow_hot and fast_cold (CI). The logic testbench passes
+       943 checks, with start-up cases whose loop starts 15 and 30 us after release.
    * - W5
      - IBIAS -20 % at slow_hot ends at code 0 and +20 % at fast_cold at code 15: the bank is used up.
      - medium
@@ -630,3 +631,9 @@ clean-clone run of commit 8a1614b.
      - cal at tt and cal_tone (signoff sim, 2026-12-25): code 6, 298.985 kHz, tone at code 6.
        fsw_trim in the CI of 67a956a: 298.99, 301.05, 299.11 and 296.86 kHz at tt, slow_cold,
        slow_hot and fast_cold, cal_time_margin 103.69 to 122.39 us.
+   * - Z6
+     - The datasheet allowed releasing RST_N halfway up the supply ramp, where DONE misses 150 us
+       at slow_cold and a slow ramp trims high.
+     - high
+     - RST_N is released once VDD and VDDD are in range (datasheet).
+     - None, documents only.

@@ -46,15 +46,20 @@ the integrator, feedback pole, bias and level shifter are schematics, with wire 
 the floorplan (datasheet, Layout). INP and INN come through 100 ohm each and VCM through 10 ohm with
 100 nF at the pin, a codec's outputs (harness.inc).
 
+The release at 5 us in the table below comes halfway up the 10 us ramp, earlier than the datasheet
+allows (RST_N released once VDD and VDDD are within their operating range). Calibration still ends,
+since the search waits for the loop's first edges, but the time to DONE grows by as much as the
+release is early, and at slow_cold it fails the 150 us limit.
+
 | Corner | code chosen | cal time, us (release at 20 / 5 us) | trimmed fsw, kHz | idle, mA | vmax in cal, V |
 |---|---|---|---|---|---|
 | tt (3.3 V, 27 C) | 6 | 109.53 | 298.99 | 0.829 | 3.47 |
-| slow_cold (ss, 2.7 V, -20 C) | 2 | 122.39 | 301.05 | 0.725 | 2.88 |
+| slow_cold (ss, 2.7 V, -20 C) | 2 | 122.39 / fails the limit | 301.05 | 0.725 | 2.88 |
 | slow_hot (ss, 2.7 V, 85 C) | 0 | 118.23 / 133.23 | 299.11 | 0.806 | 2.83 |
 | fast_cold (ff, 3.6 V, -20 C) | 14 | 103.69 | 296.86 | 0.818 | 3.81 |
 | limit | | <= 150 (135 at a 20 us release) | 276 to 324 (294 to 306, fsw_trim) | <= 1.0 (tt) | VDD + 0.8 |
 
-All from CI. All four end locked in phase (start_lock), with the idle window opening 50 us
+All figures from CI. All four end locked in phase (start_lock), with the idle window opening 50 us
 after DONE. cal_tone at tt chooses code 6, the idle run's code (cal_tone_code reads 0). slow_hot
 calibrates at code 0, the bank's end, 5.1 kHz above the 294 kHz of the fsw_trim row, and
 fast_cold at 14.

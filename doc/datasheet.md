@@ -54,24 +54,26 @@ at fast_cold 12 uA takes the bank to its high end (code 15).
 The 10 uA row is from the CI run of 67a956a, the others from cal runs with IBIAS scaled on the
 same circuits (`make cal-ibias`, signoff sim, 2026-12-25).
 
-RST_N may be released as early as halfway up the supply ramp, since the search waits for the
-loop's first edges. With RST_N released at 5 us, calibration ends 133.23 us after the release at
-slow_hot (cal_time_early, CI of ed29890).
+RST_N is released once VDD and VDDD are within their operating range (Pins). An earlier release
+still calibrates, since the search waits for the loop's first edges, but the time to DONE grows by
+as much. Halfway up the 10 us ramp (RST_N released at 5 us) it is 133.23 us at slow_hot
+(cal_time_early, CI of ed29890) and fails the 150 us limit at slow_cold. After a slower ramp, a
+release before the ramp has ended lets the search run at a low supply, and the trim lands high.
 
 ## Results
 
-Every row comes from the clean-clone CI run of commit ed29890 (2026-12-25, the three configurations
-SIGNOFF PASS; doc/results/signoff_values.csv and release_values.csv). Views: X is a transistor run
-with the core extracted (C only, both polarities) and the other analog blocks as schematics, S is a
-schematic run, M is the model with its parameters from block benches at the same corner, L is the
-logic in Icarus or its routed netlist.
+Every figure comes from the clean-clone CI run of commit ed29890 (2026-12-25, the three
+configurations SIGNOFF PASS; doc/results/signoff_values.csv and release_values.csv). Views: X is a
+transistor run with the core extracted (C only, both polarities) and the other analog blocks as
+schematics, S is a schematic run, M is the model with its parameters from block benches at the same
+corner, L is the logic in Icarus or its routed netlist.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | View |
 |---|---|---|---|---|---|---|
 | Idle fsw after calibration, kHz | 276 to 324 (294 to 306 aimed) | 298.99 | 301.05 | 299.11 | 296.86 | X |
 | Code chosen | | 6 | 2 | 0 | 14 | X |
 | Calibration time after reset release at 20 us, us | <= 150 | 109.53 | 122.39 | 118.23 | 103.69 | X |
-| Calibration time after reset release at 5 us, us | <= 150 | | | 133.23 | | X |
+| Calibration time after reset release at 5 us, us | <= 150 | | fails the limit | 133.23 | | X |
 | Calibration after a 100 us ramp, release at 110 us: fsw, kHz / time, us | 294 to 306 / <= 150 | 298.99 / 73.59 | | 299.11 / 84.01 | | X |
 | Idle supply current, logic excluded, mA | <= 1.0 at tt | 0.829 | 0.725 | 0.806 | 0.818 | X |
 | Starts, calibrates and locks in phase | 1 | 1 | 1 | 1 | 1 | X |
@@ -88,6 +90,10 @@ logic in Icarus or its routed netlist.
 | Code with a -6 dBFS tone at reset release | 6 at tt | 6 | | | | X |
 | Logic testbench and reset test, failures (Icarus) | 0 | 0 | | | | L |
 | Flow violations / worst slack, ns | 0 / >= 0 | 0 / 0.197 | | | | L |
+
+The calibration time at a corner moves by one count of two switching periods (about 7 us) with the
+phase of the 19.2 MHz clock against the loop, so each time above is one run's and not the corner's
+longest.
 
 Mismatch at slow_cold, 2.7 V, 30 fixed seeds, bank at code 6 (X): every sample starts and locks,
 with a gap of at most 0.022 % (limit 0.5 %), an output offset of at most 3.14 mV (limit 20 mV)
@@ -172,7 +178,8 @@ otherwise on itself less 1.25 times its fall, which bounds what is still to come
 shrinks to 5/9 or less from one count to the next (a period relaxing with up to 11 us). In the
 logic's testbench every f0 is decided right with the period off by up to 5 % at release relaxing
 with 5 us, or 2 % relaxing with 15 us, of either sign. With the bank's steps
-of 1.016 to 1.031 in frequency the trim lands within 294.3 to 304.5 kHz wherever the bank reaches.
+of 1.016 to 1.031 in frequency the trim lands within 294.3 to 304.5 kHz wherever the bank reaches,
+for a search at the operating supply.
 Afterwards HOLD falls and DONE rises. Where no rising edge arrives for 1024 clock cycles (53.3 us),
 after reset release or during the search, the logic ends the search at code 15 with DONE and FAULT
 high, so calibration never hangs.
