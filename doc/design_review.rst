@@ -352,7 +352,7 @@ clean-clone run of commit 8a1614b.
      - The search counts two periods at a time, back to back, keeps a bit on one count at or below
        the threshold, and puts each trial code out a quarter period after the edge, where a unit
        switched on steps F by little. The benches release RST_N at t_release; cal_early releases
-       it at 5 us. The datasheet asks for RST_N to be released with VDD and VDDD in range (Z6).
+       it at 5 us, before the supplies are in range (Z6).
      - cal_time_early, the project's own row at slow_hot: 131.14 us in the CI run of 2026-12-24, and
        115.10 us at tt (signoff sim). DONE comes last at slow_cold, where this release fails the
        limit. cal_time_margin, the project's own row of 135 us at every corner: 99.42, 105.26,

@@ -46,10 +46,9 @@ the integrator, feedback pole, bias and level shifter are schematics, with wire 
 the floorplan (datasheet, Layout). INP and INN come through 100 ohm each and VCM through 10 ohm with
 100 nF at the pin, a codec's outputs (harness.inc).
 
-The release at 5 us in the table below comes halfway up the 10 us ramp, earlier than the datasheet
-allows (RST_N released once VDD and VDDD are within their operating range). Calibration still ends,
-since the search waits for the loop's first edges, but the time to DONE grows by as much as the
-release is early, and at slow_cold it fails the 150 us limit.
+The release at 5 us in the table below comes halfway up the 10 us ramp, before VDD and VDDD are
+within their operating range (datasheet, Operating conditions), and at slow_cold it fails the
+150 us limit.
 
 | Corner | code chosen | cal time, us (release at 20 / 5 us) | trimmed fsw, kHz | idle, mA | vmax in cal, V |
 |---|---|---|---|---|---|
@@ -209,6 +208,9 @@ to 3.4 ms alone (design notes, CI's wall time). The final commit's Makefile star
 configurations 1 min into .ci/run instead of 4.5, with the unit tests and the logic testbench
 beside them; its clean-clone run (d753c1b, with mc at a 10 ns cap that the final commit returns
 to 5 ns) took 87.7 min and 666.6 CPU-minutes (backphasedriver 586.3, release 69.1, core 6.9).
+The clean-clone run of ea8b9dc (2026-12-26), whose simulations are those of ed29890 and gave the
+same figures, took the same 11.84 million iterations in 60.4 min and 452.9 CPU-minutes
+(backphasedriver 404.8, release 40.8, core 4.7).
 
 ## Commands
 
